@@ -70,7 +70,20 @@ def standalone(corner, seed, folder):
             raise BenchError(f"{path} is missing: run make netlist")
         text.append(path.read_text())
     netlist.write_text("\n".join(text))
+    startup_file(folder)
     return Corner(folder=folder, header=str(header), netlist=str(netlist), vdd=vdd, seed=str(seed), name=corner)
+
+
+# Without ngbehavior=hsa the SKY130 decks simulate another circuit (the ss loop settled in a false
+# state at 35 dB), so a run outside signoff reads the same start-up file as signoff's own runs.
+STARTUP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
+
+def startup_file(folder):
+    folder = pathlib.Path(folder)
+    (folder / ".spiceinit").write_text("\n".join(STARTUP) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    return folder / ".spiceinit"
 
 
 # STIMULUS

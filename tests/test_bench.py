@@ -85,3 +85,28 @@ def test_characterisation_steps_every_group():
     assert codes[:3] == [0, 0, 0]
     assert all(0 <= code <= 1023 for code in codes)
     assert len(writes) == 7 and writes[-1][2] == 32
+
+
+# START-UP SETTINGS OF STAND-ALONE RUNS
+
+def test_a_standalone_run_reads_the_start_up_file_of_signoff(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    corner = bench.standalone("tt", 7, tmp_path / "run")
+    deck = ("Start-up settings\nv1 a 0 1\nr1 a 0 1k\n.control\n"
+            "echo \"behaviour = $ngbehavior\"\necho \"threads = $num_threads\"\nquit\n.endc\n.end\n")
+    log = bench.run_deck(corner, "startup", deck)
+    assert "behaviour = hsa" in log
+    assert "threads = 1" in log
+
+
+def test_a_deck_elsewhere_does_not_read_it(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    bench.standalone("tt", 7, tmp_path / "run")
+    monkeypatch.delenv("SPICE_USERINIT_DIR")
+    corner = bench.Corner(folder=tmp_path / "other", header=str(tmp_path / "run" / "header.spice"),
+                          netlist=str(tmp_path / "run" / "cells.spice"))
+    deck = "No start-up file\nv1 a 0 1\nr1 a 0 1k\n.control\necho \"behaviour = $ngbehavior\"\nquit\n.endc\n.end\n"
+    # ngspice reports the unset variable as an error, which voids the run
+    with pytest.raises(bench.BenchError):
+        bench.run_deck(corner, "plain", deck)
+    assert "behaviour = hsa" not in (corner.folder / "plain.log").read_text()
