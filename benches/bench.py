@@ -212,11 +212,13 @@ def tone_amplitude(charge_table, low=10, high=1013, margin=0.5):
     return differential / 2
 
 
-def compensated_codes(charge_table, amplitude, delay, periods, first_period):
+def compensated_codes(charge_table, amplitude, delay, periods, first_period, k_step=0.0):
     """Codes whose charge steps cancel the tone at its bin.
 
-    A step launched at t_n must carry -T i(t_n) (differential), so the code's charge follows the
-    running sum of that, centred in the table. Each code is the one whose charge lies nearest.
+    A step launched at t_n must carry -T i(t_n) (differential), so the delivered charge follows
+    the running sum of that, centred in the table. A step of n LSB delivers its charge times
+    (1 - k_step n^2), so each code is the one whose step brings the delivered sum nearest to it;
+    the rounding of one period is made good in the next.
     """
     table = np.asarray(charge_table, dtype=float)
     index = np.arange(periods)
@@ -225,13 +227,15 @@ def compensated_codes(charge_table, amplitude, delay, periods, first_period):
     running = np.cumsum(steps)
     middle = (table.max() + table.min()) / 2
     target = running - (running.max() + running.min()) / 2 + middle
-    order = np.argsort(table)
-    position = np.searchsorted(table[order], target)
-    below = np.clip(position - 1, 0, table.size - 1)
-    above = np.clip(position, 0, table.size - 1)
-    pick = np.where(np.abs(table[order][below] - target) <= np.abs(table[order][above] - target),
-                    order[below], order[above])
-    return pick.astype(int)
+    lsb = (table[31] - table[0]) / 31
+    codes = [int(np.argmin(np.abs(table - target[0])))]
+    delivered = table[codes[0]]
+    for aim in target[1:]:
+        step = table - table[codes[-1]]
+        reach = delivered + step * (1 - k_step * (step / lsb) ** 2)
+        codes.append(int(np.argmin(np.abs(reach - aim))))
+        delivered = reach[codes[-1]]
+    return np.array(codes, dtype=int)
 
 
 # MACRO DECKS
@@ -357,6 +361,42 @@ def characterise(corner, trim=False):
     return params
 
 
+# STEP COMPRESSION OF THE TIA
+
+COMPRESSION_CENTRE = 512
+COMPRESSION_SIZES = (16, 64, 128)
+
+
+def compression_plan():
+    """Codes that step up and down by each size around mid-scale, and the index of each step."""
+    codes = [COMPRESSION_CENTRE] * 3
+    for sign in (1, -1):
+        for size in COMPRESSION_SIZES:
+            codes += [COMPRESSION_CENTRE + sign * size, COMPRESSION_CENTRE]
+    steps = [index for index in range(3, len(codes)) if codes[index] != codes[index - 1]]
+    return codes, steps
+
+
+def compression(corner, table):
+    """Loss of a large step through the whole macro: its output area over its charge into a held node.
+
+    Returns the fitted k_step, and each step's size, loss and what the fit leaves of it.
+    """
+    codes, steps = compression_plan()
+    periods = RESET_PERIODS + len(codes) + 1
+    control = (f"save v(outp) v(outn)\n{transient(periods * PERIOD)}"
+               "wrdata steps.txt v(outp) v(outn)\nquit\n")
+    run_deck(corner, "steps", macro_deck(corner, "step compression", codes, periods, control=control))
+    time, columns = measure.read_wrdata(corner.folder / "steps.txt", ["p", "n"])
+    edges = [edge_time(RESET_PERIODS + index) for index in steps]
+    areas = measure.step_areas(time, columns["p"] - columns["n"], edges, PERIOD)
+    table = np.asarray(table, dtype=float)
+    charges = np.array([table[codes[index]] - table[codes[index - 1]] for index in steps])
+    sizes = np.array([abs(codes[index] - codes[index - 1]) for index in steps])
+    k_step, loss, residual = measure.compression_fit(sizes, areas / charges, reference=COMPRESSION_SIZES[0])
+    return {"k_step": k_step, "sizes": sizes, "loss": loss, "residual": residual}
+
+
 def transient(stop):
     """The transient: steps limited by truncation error, not by a fixed maximum.
 
@@ -373,10 +413,10 @@ MODEL_KEYS = ([f"q_msb{k}" for k in range(31)] + [f"q_lsb{b}" for b in range(5)]
 
 
 def write_params(corner, params, name="model_params.txt"):
+    """Every parameter the block runs gave; k_step only once the compression run has been made."""
     path = corner.folder / name
-    lines = [f"{key} = {params[key]:.9e}" for key in MODEL_KEYS]
-    lines += ["rf_ohm = 2500", "cf_f = 1.2e-12", "tau_ns = 3.0", "dc_gain_db = 80"]
-    path.write_text("\n".join(lines) + "\n")
+    keys = MODEL_KEYS + ["k_step"] * ("k_step" in params)
+    path.write_text("".join(f"{key} = {params[key]:.9e}\n" for key in keys))
     return path
 
 

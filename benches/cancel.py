@@ -11,10 +11,11 @@ def main():
     corner = bench.Corner()
     params = bench.characterise(corner)
     table = bench.model_table(corner, params)
+    params["k_step"] = bench.compression(corner, table)["k_step"]
     amplitude = bench.tone_amplitude(table)
     periods = WARMUP + bench.WINDOW + 1
     codes = bench.compensated_codes(table, amplitude, params["d_ns"] * 1e-9, periods,
-                                    first_period=bench.RESET_PERIODS)
+                                    first_period=bench.RESET_PERIODS, k_step=params["k_step"])
     start = (bench.RESET_PERIODS + WARMUP) * bench.PERIOD
     total = bench.RESET_PERIODS + periods
     control = (f"save v(outp) v(outn)\n{bench.transient(total * bench.PERIOD)}"
@@ -28,6 +29,7 @@ def main():
     print(f"code_min = {codes.min()}")
     print(f"code_max = {codes.max()}")
     print(f"d_ns = {params['d_ns']:.4f}")
+    print(f"k_step = {params['k_step']:.4e}")
     print(f"cancel_db = {measure.cancellation_db(alone, together):.3f}")
     bench.print_cpu()
 

@@ -146,6 +146,46 @@ def step_charges(time, current, edges, period):
     return np.array(charges), np.array(centroids)
 
 
+def step_areas(time, value, edges, period, quiet=1e-9):
+    """Area of the value in each window [edge, edge + period), less its level `quiet` before the edge."""
+    time, value = _checked(time, value)
+    areas = []
+    for edge in edges:
+        if edge - quiet < time[0] or edge + period > time[-1] * (1 + 1e-12):
+            raise MeasureError(f"the window at {edge} s lies outside the waveform")
+        grid = np.linspace(edge, edge + period, 4001)
+        level = _interpolate(time, value, np.array([edge - quiet]))[0]
+        areas.append(np.trapezoid(_interpolate(time, value, grid) - level, grid))
+    return np.array(areas)
+
+
+# STEP COMPRESSION
+
+def compression_fit(sizes, gains, reference=16):
+    """Fit of the loss k n^2 on steps of n LSB, from each step's output area over its own charge.
+
+    A step of n LSB delivers its charge times (1 - k n^2). The gains are normalised to the mean of
+    the steps of `reference` LSB, so the array's own charges and the TIA's transimpedance drop out.
+    Returns (k, loss, residual): the loss of each step against the reference, 1 - g / g_ref, and
+    what the fitted k leaves of it.
+    """
+    sizes = np.asarray(sizes, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if sizes.ndim != 1 or sizes.shape != gains.shape or sizes.size < 3:
+        raise MeasureError("expected three or more steps, each with its size and gain")
+    if not (np.all(np.isfinite(sizes)) and np.all(np.isfinite(gains))) or np.any(sizes <= 0):
+        raise MeasureError("a step size or gain is not a finite positive-sized value")
+    at_reference = sizes == reference
+    if not np.any(at_reference) or np.all(at_reference):
+        raise MeasureError(f"the steps need some of {reference} LSB and some of other sizes")
+    ratio = gains / np.mean(gains[at_reference])
+    # ratio (1 - k ref^2) = 1 - k n^2 is linear in k
+    x = reference**2 * ratio - sizes**2
+    k = float(np.sum(x * (ratio - 1)) / np.sum(x * x))
+    predicted = (1 - k * sizes**2) / (1 - k * reference**2)
+    return k, 1 - ratio, ratio - predicted
+
+
 # TRIM
 
 TRIM_SEQUENCE = [code for level in range(1, 32) for code in (32 * level - 1, 32 * level)]

@@ -13,6 +13,7 @@ def main():
     corner = bench.Corner()
     params = bench.characterise(corner)
     table = bench.model_table(corner, params)
+    params["k_step"] = bench.compression(corner, table)["k_step"]
 
     # codes for an ideal array and no delay, so the comparison sees every error of both
     ideal = np.linspace(table[0], table[1023], 1024)

@@ -7,15 +7,12 @@ module hebsplit_model;
   real q_lsb [0:4];
   real q_trim [0:5];
   real d_ns;           // clock edge to charge
-  real rf_ohm;         // TIA, kept for the response
-  real cf_f;
-  real tau_ns;
-  real dc_gain_db;
+  real k_step;         // charge lost by a step of n LSB: k_step n^2, per unit of its charge
 
   bit seen_msb [0:30];
   bit seen_lsb [0:4];
   bit seen_trim [0:5];
-  bit seen_d, seen_rf, seen_cf, seen_tau, seen_gain;
+  bit seen_d, seen_k;
 
   // TRIM WORDS
   // Index 0 stays at mid-scale, as the logic drives level 0.
@@ -33,6 +30,17 @@ module hebsplit_model;
     for (int b = 0; b < 5; b++) if (lsb[b]) q += q_lsb[b];
     for (int b = 0; b < 6; b++) if (trim[b]) q += q_trim[b];
     return q;
+  endfunction
+
+  // CHARGE THAT A STEP DELIVERS
+  // The first stage compresses a large step as its square, measured at the corner.
+  function automatic real delivered(real step);
+    real lsb, n;
+    lsb = 0.0;
+    for (int b = 0; b < 5; b++) lsb += q_lsb[b];
+    lsb = lsb / 31.0;
+    n = step / lsb;
+    return step * (1.0 - k_step * n * n);
   endfunction
 
   // PARAMETERS FILE
@@ -61,18 +69,9 @@ module hebsplit_model;
       end else if (name == "d_ns") begin
         d_ns = value;
         seen_d = 1;
-      end else if (name == "rf_ohm") begin
-        rf_ohm = value;
-        seen_rf = 1;
-      end else if (name == "cf_f") begin
-        cf_f = value;
-        seen_cf = 1;
-      end else if (name == "tau_ns") begin
-        tau_ns = value;
-        seen_tau = 1;
-      end else if (name == "dc_gain_db") begin
-        dc_gain_db = value;
-        seen_gain = 1;
+      end else if (name == "k_step") begin
+        k_step = value;
+        seen_k = 1;
       end else begin
         $fatal(1, "%s:%0d: unknown parameter %s", path, line_number, name);
       end
@@ -82,8 +81,7 @@ module hebsplit_model;
     foreach (seen_msb[k]) if (!seen_msb[k]) $fatal(1, "%s: q_msb%0d missing", path, k);
     foreach (seen_lsb[b]) if (!seen_lsb[b]) $fatal(1, "%s: q_lsb%0d missing", path, b);
     foreach (seen_trim[b]) if (!seen_trim[b]) $fatal(1, "%s: q_trim%0d missing", path, b);
-    if (!(seen_d && seen_rf && seen_cf && seen_tau && seen_gain))
-      $fatal(1, "%s: d_ns, rf_ohm, cf_f, tau_ns and dc_gain_db are all needed", path);
+    if (!seen_d) $fatal(1, "%s: d_ns missing", path);
   endtask
 
   function automatic bit is_blank(string line);
@@ -114,6 +112,7 @@ module hebsplit_model;
     if ($value$plusargs("codes=%s", codes_path)) begin
       fd_codes = $fopen(codes_path, "r");
       if (fd_codes == 0) $fatal(1, "cannot open code file %s", codes_path);
+      if (!seen_k) $fatal(1, "%s: k_step is needed for the steps", params_path);
       $fdisplay(fd_out, "# period launch_ns step_c");
       previous = 0;
       period = 0;
@@ -130,7 +129,7 @@ module hebsplit_model;
         count = $sscanf(line, "%d", code);
         if (count != 1 || code < 0 || code > 1023)
           $fatal(1, "%s:%0d: expected a code 0..1023", codes_path, line_number);
-        $fdisplay(fd_out, "%0d %.6f %.6e", period, period * period_ns + d_ns, charge(code) - charge(previous));
+        $fdisplay(fd_out, "%0d %.6f %.6e", period, period * period_ns + d_ns, delivered(charge(code) - charge(previous)));
         previous = code;
         period++;
       end

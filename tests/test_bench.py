@@ -11,11 +11,12 @@ import measure  # noqa: E402
 LSB = 2.8e-15  # differential charge of one LSB
 
 
-def replica_against_tone(table, delay, launch_delay=None, periods=256):
+def replica_against_tone(table, delay, launch_delay=None, periods=256, k_codes=0.0, k_replica=0.0):
     amplitude = bench.tone_amplitude(table)
-    codes = bench.compensated_codes(table, amplitude, delay, periods, first_period=0)
+    codes = bench.compensated_codes(table, amplitude, delay, periods, first_period=0, k_step=k_codes)
     launch = np.array([bench.edge_time(n) for n in range(periods)]) + (delay if launch_delay is None else launch_delay)
     charges = np.diff(np.concatenate(([table[codes[0]]], table[codes])))
+    charges = charges * (1 - k_replica * (charges / LSB) ** 2)
     start = launch[128] - 1e-9
     time = np.sort(np.concatenate((np.linspace(start - 1e-9, start + 128 * bench.PERIOD + 1e-9, 400001), launch[128:])))
     # the replica's charge as a running sum (its current integrated), the tone likewise
@@ -45,6 +46,25 @@ def test_a_nonlinear_table_is_followed():
     table[512:] += 3 * LSB   # a large MSB transition error
     _, depth = replica_against_tone(table, delay=2e-9)
     assert depth > 55
+
+
+def test_codes_make_good_a_compressing_replica():
+    table = np.arange(1024) * LSB
+    _, blind = replica_against_tone(table, delay=2e-9, k_replica=6e-7)
+    _, depth = replica_against_tone(table, delay=2e-9, k_codes=6e-7, k_replica=6e-7)
+    assert blind < 45
+    assert depth > 55
+
+
+def test_compression_at_zero_keeps_the_nearest_codes():
+    table = np.arange(1024) * LSB + 0.3 * LSB * np.sin(np.arange(1024))
+    amplitude = bench.tone_amplitude(table)
+    codes = bench.compensated_codes(table, amplitude, 1e-9, 160, first_period=0)
+    launch = np.array([bench.edge_time(n) for n in range(160)]) + 1e-9
+    running = np.cumsum(-bench.PERIOD * 2 * amplitude * np.sin(2 * np.pi * bench.TONE * launch))
+    target = running - (running.max() + running.min()) / 2 + (table.max() + table.min()) / 2
+    nearest = np.argmin(np.abs(table[None, :] - target[:, None]), axis=1)
+    assert np.array_equal(codes, nearest)
 
 
 def test_delay_left_out_of_the_codes_costs_depth():

@@ -243,3 +243,60 @@ def test_hex_file_has_31_words(tmp_path):
     assert path.read_text().splitlines()[-1] == "3f"
     with pytest.raises(measure.MeasureError):
         measure.write_hex(path, [64] * 31)
+
+
+# STEP AREAS AND COMPRESSION
+
+def test_step_areas_of_decaying_steps():
+    tau, period = 3e-9, 50e-9
+    edges = np.array([10e-9, 60e-9])
+    time = np.linspace(0, 120e-9, 240001)
+    value = np.full_like(time, 0.3)
+    for edge, height in zip(edges, (0.2, -0.05)):
+        value += np.where(time >= edge, height * np.exp(-(time - edge) / tau), 0.0)
+    areas = measure.step_areas(time, value, edges, period)
+    tail = 1 - np.exp(-period / tau)
+    assert areas[0] == pytest.approx(0.2 * tau * tail, rel=1e-3)
+    assert areas[1] == pytest.approx(-0.05 * tau * tail, rel=2e-3)
+
+
+def test_step_areas_outside_the_waveform_fail():
+    time = np.linspace(0, 50e-9, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.step_areas(time, np.zeros_like(time), [10e-9], 50e-9)
+
+
+@pytest.mark.parametrize("k", [5e-7, -2e-7])
+def test_compression_fit_recovers_k(k):
+    sizes = np.array([16, 64, 128, 16, 64, 128])
+    gains = -2500 * (1 - k * sizes**2)
+    fitted, loss, residual = measure.compression_fit(sizes, gains)
+    assert fitted == pytest.approx(k, rel=1e-9)
+    assert loss[2] == pytest.approx(1 - (1 - k * 128**2) / (1 - k * 256), rel=1e-9)
+    assert np.max(np.abs(residual)) < 1e-12
+
+
+def test_compression_fit_in_either_order():
+    sizes = np.array([128, 64, 16, 16, 64, 128])
+    gains = 1 - 6e-7 * sizes**2
+    forward = measure.compression_fit(sizes, gains)
+    backward = measure.compression_fit(sizes[::-1], gains[::-1])
+    assert forward[0] == pytest.approx(backward[0], rel=1e-12)
+    assert forward[1][0] == pytest.approx(backward[1][-1], rel=1e-12)
+
+
+def test_compression_fit_leaves_what_the_square_does_not_explain():
+    sizes = np.array([16, 64, 128])
+    gains = np.array([1.0, 0.999, 0.99])  # not a square law
+    _, _, residual = measure.compression_fit(sizes, gains)
+    assert np.max(np.abs(residual)) > 1e-4
+
+
+@pytest.mark.parametrize("sizes, gains", [
+    ([64, 128, 128], [1.0, 0.99, 0.99]),        # no reference step
+    ([16, 64, 128], [1.0, float("nan"), 0.99]),  # garbled gain
+    ([16, 64], [1.0, 0.99]),                     # too few
+])
+def test_compression_fit_refuses_bad_input(sizes, gains):
+    with pytest.raises(measure.MeasureError):
+        measure.compression_fit(sizes, gains)

@@ -44,6 +44,11 @@ def charge(params, code, words):
             + sum(params[f"q_trim{b}"] for b in range(6) if word >> b & 1))
 
 
+def delivered(params, step):
+    lsb = sum(params[f"q_lsb{b}"] for b in range(5)) / 31
+    return step * (1 - params["k_step"] * (step / lsb) ** 2)
+
+
 def test_steps(model):
     params = read_params(PARAMS)
     done = run(model, f"+params={PARAMS}", f"+codes={CODES}", "+period_ns=50")
@@ -56,13 +61,13 @@ def test_steps(model):
 
     q = [float(step[2]) for step in steps]
     # level 3 to 4 is MSB unit 3 alone
-    assert q[1] == pytest.approx(params["q_msb3"], rel=1e-5)
+    assert q[1] == pytest.approx(delivered(params, params["q_msb3"]), rel=1e-5)
     # lsb 31 to 32 is the first MSB unit against the whole LSB bank
-    assert q[3] == pytest.approx(params["q_msb0"] - sum(params[f"q_lsb{b}"] for b in range(5)), rel=1e-5)
+    assert q[3] == pytest.approx(delivered(params, params["q_msb0"] - sum(params[f"q_lsb{b}"] for b in range(5))), rel=1e-5)
     # word 40 at level 1 adds trim bit 3 to LSB bit 1
-    assert q[4] == pytest.approx(params["q_lsb1"] + params["q_trim3"], rel=1e-5)
+    assert q[4] == pytest.approx(delivered(params, params["q_lsb1"] + params["q_trim3"]), rel=1e-5)
     # the last step, against the equations with word 40 at level 1
-    assert q[5] == pytest.approx(charge(params, 1023, {1: 40}) - charge(params, 33, {1: 40}), rel=1e-5)
+    assert q[5] == pytest.approx(delivered(params, charge(params, 1023, {1: 40}) - charge(params, 33, {1: 40})), rel=1e-5)
 
 
 def test_table(model):
@@ -96,3 +101,31 @@ def test_bad_code(model, tmp_path):
     path.write_text("12\n1024\n")
     done = run(model, f"+params={PARAMS}", f"+codes={path}")
     assert done.returncode != 0
+
+
+def test_compression_of_a_large_step(model, tmp_path):
+    # codes 512, 640, 512, 528: steps of +128, -128 and +16 LSB on an ideal array with k = 1e-6
+    lines = [line for line in PARAMS.read_text().splitlines() if not line.startswith("q_")]
+    lines += [f"q_msb{k} = 8.96e-14" for k in range(31)]
+    lines += [f"q_lsb{b} = {2.8e-15 * (1 << b):.6e}" for b in range(5)]
+    lines += [f"q_trim{b} = {0.35e-15 * (1 << b):.6e}" for b in range(6)]
+    params = tmp_path / "params.txt"
+    params.write_text("\n".join(lines) + "\n")
+    codes = tmp_path / "codes.txt"
+    codes.write_text("512\n640\n512\n528\n")
+    done = run(model, f"+params={params}", f"+codes={codes}")
+    assert done.returncode == 0, done.stdout + done.stderr
+    q = [float(step[2]) for step in rows(done.stdout)]
+    assert q[1] == pytest.approx(128 * 2.8e-15 * (1 - 1e-6 * 128 ** 2), rel=1e-6)
+    assert q[2] == pytest.approx(-q[1], rel=1e-9)
+    # loss of the 128-LSB step against the 16-LSB one: k (128^2 - 16^2), 1.6%
+    loss = 1 - (q[1] / 128) / (q[3] / 16)
+    assert loss == pytest.approx(1e-6 * (128 ** 2 - 16 ** 2) / (1 - 1e-6 * 16 ** 2), rel=1e-4)
+
+
+def test_steps_need_the_compression(model, tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(line for line in PARAMS.read_text().splitlines()
+                              if not line.startswith("k_step")) + "\n")
+    assert run(model, f"+params={path}", "+table").returncode == 0
+    assert run(model, f"+params={path}", f"+codes={CODES}").returncode != 0

@@ -32,7 +32,7 @@ C {lab_pin.sym} 20 -260 0 1 {name=l5 lab=gp}
 C {lab_pin.sym} -20 -230 0 0 {name=l6 lab=UP}
 C {lab_pin.sym} 20 -200 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -230 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -330 0 0 {name=MPL L="'0.35*max(1,0.84/S)'" W="'max(0.42,0.5*S)'" model=pfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -330 0 0 {name=MPL L="'0.7*max(1,0.42/S)'" W="'max(0.42,S)'" model=pfet_01v8_lvt nf="'max(1,int(S))'" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 T {about 20 kOhm at S = 1: a 3 ns plate edge, which keeps the summing node's excursion small} 340 -370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -360 0 1 {name=l9 lab=VREFP}
 C {lab_pin.sym} 280 -330 0 0 {name=l10 lab=gp}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 320 40 0 1 {name=l25 lab=gn}
 C {lab_pin.sym} 280 70 0 0 {name=l26 lab=dnb}
 C {lab_pin.sym} 320 100 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 320 70 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 70 0 0 {name=MNL L="'0.9*max(1,1/S)'" W="'max(0.42,0.42*S)'" model=nfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 70 0 0 {name=MNL L="'1.8*max(1,0.5/S)'" W="'max(0.42,0.84*S)'" model=nfet_01v8_lvt nf="'max(1,int(S))'" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 T {long L: the same 3 ns edge as the VREFP leg} 640 30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 40 0 1 {name=l29 lab=BP}
 C {lab_pin.sym} 580 70 0 0 {name=l30 lab=gn}
@@ -120,3 +120,11 @@ C {capa.sym} 1200 300 0 0 {name=CW1 m=1 value="'(1+1*S)*1f'"}
 T {wire estimate} 1240 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 270 0 1 {name=l65 lab=BP}
 C {lab_pin.sym} 1200 330 0 1 {name=l66 lab=VSS}
+C {capa.sym} 1400 300 0 0 {name=CWU m=1 value=10f}
+T {half of a 200 um plate line} 1440 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 270 0 1 {name=l70 lab=UP}
+C {lab_pin.sym} 1400 330 0 1 {name=l71 lab=VSS}
+C {capa.sym} 1600 300 0 0 {name=CWD m=1 value=10f}
+T {half of a 200 um plate line} 1640 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 270 0 1 {name=l72 lab=DN}
+C {lab_pin.sym} 1600 330 0 1 {name=l73 lab=VSS}
