@@ -371,7 +371,7 @@ def compression_plan():
     """Codes that step up and down by each size around mid-scale, and the index of each step."""
     codes = [COMPRESSION_CENTRE] * 3
     for sign in (1, -1):
-        for size in COMPRESSION_SIZES:
+        for size in (16, 32, 64, 128):
             codes += [COMPRESSION_CENTRE + sign * size, COMPRESSION_CENTRE]
     steps = [index for index in range(3, len(codes)) if codes[index] != codes[index - 1]]
     return codes, steps

@@ -23,7 +23,11 @@ def main():
     bench.run_deck(corner, "replica", bench.macro_deck(corner, "tone and replica", codes, total,
                                                       amplitude, control=control))
     together = bench.output_bin(corner, start)
-    alone = 1j * bench.tone_reference(corner) * bench.tone_bin_of_current(amplitude, start)
+    reference = 1j * bench.tone_reference(corner)
+    alone = reference * bench.tone_bin_of_current(amplitude, start)
+    # the same window on a grid 2 ns later must give the same depth
+    shifted = measure.cancellation_db(reference * bench.tone_bin_of_current(amplitude, start + 2e-9),
+                                      bench.output_bin(corner, start + 2e-9))
 
     print(f"tone_ua = {amplitude * 1e6:.4f}")
     print(f"code_min = {codes.min()}")
@@ -31,6 +35,7 @@ def main():
     print(f"d_ns = {params['d_ns']:.4f}")
     print(f"k_step = {params['k_step']:.4e}")
     print(f"cancel_db = {measure.cancellation_db(alone, together):.3f}")
+    print(f"cancel_shifted_db = {shifted:.3f}")
     bench.print_cpu()
 
 

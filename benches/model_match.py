@@ -34,9 +34,12 @@ def main():
     model = bench.impulse_bin(launch, charge, start)
 
     ratio = transistors / model
+    # the same model launched on the clock edge itself, without the measured delay
+    undelayed = transistors / bench.impulse_bin(launch - params["d_ns"] * 1e-9, charge, start)
     print(f"replica_na = {abs(transistors) * 1e9:.4f}")
     print(f"gain_err_pct = {100 * abs(abs(ratio) - 1):.4f}")
     print(f"phase_err_deg = {abs(math.degrees(np.angle(ratio))):.4f}")
+    print(f"phase_err_zero_delay_deg = {abs(math.degrees(np.angle(undelayed))):.4f}")
     bench.print_cpu()
 
 
