@@ -11,6 +11,7 @@ def main():
 
     print(f"q_lsb_fc = {lsb * 1e15:.5f}")
     print(f"unit_spread_pct = {100 * params['unit_spread']:.4f}")
+    print(f"first_unit_err_pct = {100 * params['first_unit_err']:.4f}")
     print(f"trim_step_lsb = {trim / lsb:.5f}")
     print(f"d_ns = {params['d_ns']:.4f}")
     print(f"d_up_ns = {params['d_up_ns']:.4f}")

@@ -358,6 +358,8 @@ def characterise(corner, trim=False):
     params["d_up_ns"] = float(np.mean(centroids[up_index]) * 1e9)
     params["d_down_ns"] = float(np.mean(centroids[down_index]) * 1e9)
     params["unit_spread"] = float((max(up + down) - min(up + down)) / np.mean(up + down))
+    # the first unit steps up one period after the park is left, so it shows an unsettled exit
+    params["first_unit_err"] = float(up[0] / np.mean(up[1:] + down) - 1)
     return params
 
 
