@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first cut, with its cause, the fix and the run
+Each entry is a failure met while building the macro, with its cause, the fix and the run
 that showed it. Runs named `signoff sim` use signoff/hebsplit.toml unless a scratch configuration
 is named. All figures here are from the schematic.
 
@@ -60,6 +60,36 @@ is named. All figures here are from the schematic.
   `.subckt` line missed them. The netlist rule now sets `top_is_subckt`.
 - Open: at ss the lsbrst bench's operating point fails on the fA-level bleed devices, so the
   LSBN drift and loss figures exist at tt and ff only.
+- The first cell closed its legs in about 0.4 ns (10 to 90% of the plate swing, scratch deck of
+  one refsw3 on its MIM units at tt). The charge then lands on the summing node faster than the
+  loop can follow, and the excursion compresses large steps (see Charge linearity). Slowing the
+  gate drive did not help: the weak turn-on devices at L = 4 um moved the edge from 0.39 to only
+  0.68 ns and added 0.9 ns of delay, because the leg still closes abruptly once it passes its
+  threshold. The legs themselves are now resistive, about 20 kOhm at S = 1 (R_on x C near 1 ns),
+  which gives plate edges of 3.2 ns rising and 2.9 ns falling at tt, 3.8 and 3.9 ns at ss, 2.9
+  and 2.5 ns at ff.
+- Those legs, drawn first as one finger of W = S um, spread 15% in R_on x S between S = 1 and
+  S = 16 at tt and 30% at ss. The narrow devices of the small cells carry the narrow-width
+  shift. The legs are now S fingers of one width each, and the spread fell to 0.001% at tt,
+  1.6% at ss and 0.7% at ff (refsw3 bench). Below S = 1 the legs lengthen instead of clamping
+  their width, and the trim bits stay within 11 to 18% of the unit cell.
+- The 84 plate lines had no wire estimate. Each refsw3 input now carries 10 fF, so a line that
+  drives a P-side and an N-side cell carries 20 fF, about 200 um of routing.
+
+## Charge linearity
+
+- The review of the first cut traced most of the cancellation's gain shortfall to the TIA's
+  first stage, which compresses a large charge step as its square (0.26% at 64 LSB, 1.03% at
+  128 LSB against a small step at tt). The linearity bench now measures it on the whole macro:
+  steps of 16, 32, 64 and 128 LSB up and down from code 512, each step's output area over its
+  charge into a held node, fitted with a loss of k n^2. The model scales each step by
+  (1 - k n^2) with k from the same run at the corner, and the cancel codes are chosen so that
+  the delivered sum follows the tone.
+- With the 3 ns plate edges alone, the 128-LSB loss fell to 0.34% at tt (linearity bench,
+  first amplifier), against 0.25% budgeted. The steps do not follow a square law exactly: the
+  16-LSB steps read 0.2% more gain than the 32-LSB unit steps, and 32 and 64 LSB read alike,
+  so the fit leaves 0.16% against a 0.1% row. A 16-LSB step made of one MSB unit down and the
+  bank up reads like the bank's own 16-LSB step, so the bank's charge ratio is not the cause.
 
 ## Logic and cosimulation
 
@@ -73,6 +103,14 @@ is named. All figures here are from the schematic.
   0 and 63. The macro's supply port is now VPWR, and a short run showed the 128-LSB step
   (-165 mV peak) before the benches were run again.
 - `<` and `>` in a `.control` block are file redirections; comparisons use `lt` and `gt`.
+
+## Runs outside signoff
+
+- `make trim` started ngspice without the start-up file that signoff gives every SKY130 run,
+  so it ran without `ngbehavior=hsa`; with that setting missing, the ss loop deck settled in a
+  false state at 35 dB. A stand-alone corner now writes the same start-up file into its run
+  folder and points SPICE_USERINIT_DIR at it (tests/test_bench.py checks that a stand-alone run
+  reads it, and that a deck elsewhere does not).
 
 ## Production trim
 
