@@ -329,6 +329,16 @@ def characterisation_plan(trim=False):
     return codes, writes, steps
 
 
+def group_charges(steps, charges):
+    """Each group's charge from the steps of the plan: a down step counts negative, and a step
+    that rides on another group's (a trim bit on the first unit) has that charge taken off."""
+    measured = {name: sign * charges[index] for name, (index, base, sign) in steps.items() if base is None}
+    for name, (index, base, sign) in steps.items():
+        if base is not None:
+            measured[name] = sign * (charges[index] - measured[base])
+    return measured
+
+
 def characterise(corner, trim=False):
     """Charges and launch delay of the charge path at this corner, into a held virtual ground."""
     codes, writes, steps = characterisation_plan(trim)
@@ -341,10 +351,7 @@ def characterise(corner, trim=False):
     current = columns["p"] - columns["n"]
     edges = [edge_time(RESET_PERIODS + index) for index in range(len(codes))]
     charges, centroids = measure.step_charges(time, current, edges, PERIOD)
-    measured = {name: sign * charges[index] for name, (index, base, sign) in steps.items() if base is None}
-    for name, (index, base, sign) in steps.items():
-        if base is not None:
-            measured[name] = sign * (charges[index] - measured[base])
+    measured = group_charges(steps, charges)
     up = [measured[f"up{unit}"] for unit in range(MEASURED_UNITS)]
     down = [measured[f"down{unit}"] for unit in range(MEASURED_UNITS)]
     params = {f"q_msb{unit}": float(np.mean(up + down)) for unit in range(31)}

@@ -125,6 +125,15 @@ def settle_time(time, real, ideal, edge, step, tolerance=1e-3):
     return float(time[after][last + 1] - edge)
 
 
+def window_mean(time, value, start, stop):
+    """Mean of a piecewise-linear waveform over [start, stop]."""
+    time, value = _checked(time, value)
+    if not start < stop or start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise MeasureError("the waveform does not cover the window")
+    grid = np.linspace(start, stop, 20001)
+    return float(np.trapezoid(_interpolate(time, value, grid), grid) / (stop - start))
+
+
 # STEP CHARGE
 
 def step_charges(time, current, edges, period):

@@ -21,11 +21,8 @@ def main():
                                                     control=control))
     time, columns = measure.read_wrdata(corner.folder / "supply.txt", ["i"])
 
-    # the last 20 periods, well after the park is left
-    start = (total - 20) * bench.PERIOD
-    grid = np.linspace(start, total * bench.PERIOD, 20001)
-    current = -np.interp(grid, time, columns["i"])
-    mean = np.trapezoid(current, grid) / (grid[-1] - grid[0])
+    # the last 20 periods, well after the park is left; the source's current flows out of vpwr
+    mean = -measure.window_mean(time, columns["i"], (total - 20) * bench.PERIOD, total * bench.PERIOD)
     print(f"supply_ma = {mean * 1e3:.4f}")
     print(f"power_mw = {mean * corner.vdd * 1e3:.4f}")
     bench.print_cpu()

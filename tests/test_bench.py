@@ -107,6 +107,32 @@ def test_characterisation_steps_every_group():
     assert len(writes) == 7 and writes[-1][2] == 32
 
 
+def test_group_charges_sign_and_base():
+    codes, writes, steps = bench.characterisation_plan(trim=True)
+    truth = {name: (index + 1) * 1e-15 for index, name in enumerate(sorted(steps))}
+    charges = np.zeros(len(codes))
+    for name, (index, base, sign) in steps.items():
+        charges[index] = sign * truth[name] + (truth[base] if base else 0.0)
+    measured = bench.group_charges(steps, charges)
+    assert measured == pytest.approx(truth, rel=1e-12)
+    # a down step read as it is would come out negative
+    assert all(steps[f"down{unit}"][2] == -1 for unit in range(bench.MEASURED_UNITS))
+
+
+# SETTLING REFERENCE
+
+def test_ideal_response_of_a_current_step():
+    import settle
+    rf, cf = 2.5e3, 1.2e-12
+    time = np.array([0.0, 10e-9, 10.001e-9, 60e-9])
+    current = np.array([0.0, 0.0, 20e-6, 20e-6])
+    grid, output = settle.ideal_response(time, current, rf, cf)
+    tau = rf * cf
+    at = np.interp(10e-9 + tau, grid, output)
+    assert at == pytest.approx(-20e-6 * rf * (1 - np.exp(-1)), rel=2e-3)
+    assert output[-1] == pytest.approx(-20e-6 * rf, rel=1e-4)
+
+
 # START-UP SETTINGS OF STAND-ALONE RUNS
 
 def test_a_standalone_run_reads_the_start_up_file_of_signoff(tmp_path, monkeypatch):

@@ -300,3 +300,28 @@ def test_compression_fit_leaves_what_the_square_does_not_explain():
 def test_compression_fit_refuses_bad_input(sizes, gains):
     with pytest.raises(measure.MeasureError):
         measure.compression_fit(sizes, gains)
+
+
+def test_step_charges_outside_the_window_fail():
+    time = np.linspace(0, 60e-9, 601)
+    with pytest.raises(measure.MeasureError):
+        measure.step_charges(time, np.zeros_like(time), [20e-9], 50e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.step_charges(time, np.zeros_like(time), [-1e-9], 50e-9)
+
+
+# MEAN OVER A WINDOW
+
+def test_window_mean_of_a_pulse_train():
+    # 2 mA for 10 ns of every 50 ns, 1 mA otherwise: 1.2 mA on average
+    time = np.linspace(0, 200e-9, 200001)
+    value = 1e-3 + 1e-3 * ((time % 50e-9) < 10e-9)
+    assert measure.window_mean(time, value, 50e-9, 150e-9) == pytest.approx(1.2e-3, rel=1e-3)
+    assert measure.window_mean(time, -value, 50e-9, 150e-9) == pytest.approx(-1.2e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("start, stop", [(150e-9, 50e-9), (-1e-9, 50e-9), (50e-9, 250e-9)])
+def test_window_mean_outside_or_reversed_fails(start, stop):
+    time = np.linspace(0, 200e-9, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, np.ones_like(time), start, stop)
