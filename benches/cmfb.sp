@@ -18,8 +18,8 @@ Csum sum 0 50f  ; wire estimate
 .subckt loop np nn op on vdd
 Vref ref 0 0.9
 Rref ref vcm 20
-XOTA gp gn op on cmc vdd 0 ota
-XCMFB np nn vcm cmc vdd 0 cmfb
+XOTA gp gn op on cmc vbn vdd 0 ota
+XCMFB np nn vcm cmc vbn vdd 0 cmfb
 XSP gn np vcm side
 XSN gp nn vcm side
 RLP np vcm {rload}
@@ -38,6 +38,13 @@ Ipn 0 nn dc 0 ac 0
 
 .control
 set num_threads=1
+
+* OUTPUT COMMON MODE AGAINST VCM
+op
+let out_cm_mv = ((v(np)+v(nn))/2 - v(xp.vcm))*1e3
+set outcm = "$&out_cm_mv"
+setplot const
+
 let k = 0
 while k < 2
 
@@ -97,7 +104,8 @@ let ugf_maxload_mhz = $fc0
 let ugf_noload_mhz = $fc1
 let dc_loop_gain_db = min($t00, $t01)
 let pm_deg = min(pm_maxload_deg, pm_noload_deg)
-print pm_deg
+let out_cm_mv = $outcm
+print pm_deg out_cm_mv
 print pm_maxload_deg pm_noload_deg ugf_maxload_mhz ugf_noload_mhz dc_loop_gain_db
 .endc
 .end

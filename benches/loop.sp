@@ -18,8 +18,8 @@ Csum sum 0 50f  ; wire estimate
 .subckt loop np nn op on vdd
 Vref ref 0 0.9
 Rref ref vcm 20
-XOTA gp gn op on cmc vdd 0 ota
-XCMFB np nn vcm cmc vdd 0 cmfb
+XOTA gp gn op on cmc vbn vdd 0 ota
+XCMFB np nn vcm cmc vbn vdd 0 cmfb
 XSP gn np vcm side
 XSN gp nn vcm side
 RLP np vcm {rload}
@@ -40,8 +40,8 @@ Ipn 0 nn dc 0 ac 0 180
 * Summing nodes held at AC ground; the inductors keep the DC point
 Vrefb refb 0 0.9
 Rrefb refb vcm 20
-XOTAB gbp gbn obp obn cmcb vdd 0 ota
-XCMFBB obp obn vcm cmcb vdd 0 cmfb
+XOTAB gbp gbn obp obn cmcb vbnb vdd 0 ota
+XCMFBB obp obn vcm cmcb vbnb vdd 0 cmfb
 XSBP sbn obp vcm side
 XSBN sbp obn vcm side
 Cgp sbp vcm 1
@@ -57,8 +57,20 @@ RLBN obn vcm {rload}
 CLBP obp 0 {cload}
 CLBN obn 0 {cload}
 
+* Both copies start from the working point. Without it the operating point at ss falls back
+* to a transient search, which can leave the amplifier in its start-up latch.
+.nodeset v(np)=0.9 v(nn)=0.9 v(op)=0.9 v(on)=0.9 v(xp.gp)=0.9 v(xp.gn)=0.9
+.nodeset v(obp)=0.9 v(obn)=0.9 v(gbp)=0.9 v(gbn)=0.9 v(sbp)=0.9 v(sbn)=0.9
+
 .control
 set num_threads=1
+
+* OUTPUT COMMON MODE AGAINST VCM
+op
+let out_cm_mv = ((v(np)+v(nn))/2 - v(xp.vcm))*1e3
+set outcm = "$&out_cm_mv"
+setplot const
+
 let k = 0
 while k < 2
 
@@ -136,7 +148,8 @@ let loop_ugf_noload_mhz = $fc1
 let dc_gain_db = min(dc_gain_maxload_db, dc_gain_noload_db)
 let pm_deg = min(pm_maxload_deg, pm_noload_deg)
 let gbw_mhz = min(gbw_maxload_mhz, gbw_noload_mhz)
-print dc_gain_db pm_deg gbw_mhz
+let out_cm_mv = $outcm
+print dc_gain_db pm_deg gbw_mhz out_cm_mv
 print dc_gain_maxload_db dc_gain_noload_db pm_maxload_deg pm_noload_deg gbw_maxload_mhz gbw_noload_mhz loop_ugf_maxload_mhz loop_ugf_noload_mhz
 .endc
 .end

@@ -60,6 +60,8 @@ def main():
     time, columns = measure.read_wrdata(corner.folder / "out.txt", ["p", "n"])
     output = columns["p"] - columns["n"]
     output = output - np.interp(edge - 1e-9, time, output)
+    common = 0.5 * (columns["p"] + columns["n"])
+    out_cm = np.interp(edge - 1e-9, time, common) - bench.REFERENCES["vcm"]
 
     window = (grid > edge - 1e-9) & (grid < edge + bench.PERIOD - 1e-9)
     ideal_here = ideal[window] - np.interp(edge - 1e-9, grid, ideal)
@@ -71,6 +73,7 @@ def main():
     print(f"cf_pf = {cf * 1e12:.4f}")
     print(f"step_mv = {step * 1e3:.3f}")
     print(f"settle_ns = {settled * 1e9:.3f}")
+    print(f"out_cm_mv = {out_cm * 1e3:.3f}")
     bench.print_cpu()
 
 

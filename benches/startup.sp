@@ -22,7 +22,7 @@ RLN on vcm 20k
 CLP op 0 2p
 CLN on 0 2p
 
-.save v(vdd) v(sp) v(sn) v(op) v(on) v(xt.xota.nrs) i(vdd)
+.save v(vdd) v(vcm) v(sp) v(sn) v(op) v(on) v(xt.xota.nrs) i(vdd)
 .control
 set num_threads=1
 tran 2n 25u uic
@@ -36,6 +36,7 @@ meas tran vfin find v(vdd) at=24.9u
 meas tran biasfin find bias at=24.9u
 meas tran incmfin find incm at=24.9u
 meas tran outcmfin find outcm at=24.9u
+meas tran vcmfin find v(vcm) at=24.9u
 meas tran outdmfin find outdm at=24.9u
 meas tran idd find i(vdd) at=24.9u
 let vtop = 0.999*vfin
@@ -61,8 +62,9 @@ if stuck > 0
   let start_us = 1000
 end
 let outcm_v = outcmfin
+let out_cm_mv = (outcmfin - vcmfin)*1e3
 let incm_v = incmfin
 let supply_ma = -idd*1e3
-print start_us outcm_v incm_v supply_ma
+print start_us out_cm_mv outcm_v incm_v supply_ma
 .endc
 .end

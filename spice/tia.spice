@@ -3,8 +3,8 @@
 
 * AMPLIFIER
 * The summing node INP drives the inverting input, so current into INP pulls OUTP down
-XOTA INN INP OUTP OUTN CMC VDD VSS ota
-XCMFB OUTP OUTN VCM CMC VDD VSS cmfb
+XOTA INN INP OUTP OUTN CMC VBN VDD VSS ota
+XCMFB OUTP OUTN VCM CMC VBN VDD VSS cmfb
 
 * FEEDBACK
 XRFP INP OUTP VSS sky130_fd_pr__res_high_po W=2 L=14.15 mult=1 m=1 ; 2.5 k at tt

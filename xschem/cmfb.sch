@@ -11,6 +11,7 @@ T {CMC rises when the outputs sit below VCM} 800 -560 0 0 0.3 0.3 {}
 C {ipin.sym} 800 -700 0 0 {name=p1 lab=OUTP}
 C {ipin.sym} 800 -670 0 0 {name=p2 lab=OUTN}
 C {ipin.sym} 800 -640 0 0 {name=p3 lab=VCM}
+C {ipin.sym} 800 -610 0 0 {name=p7 lab=VBN}
 C {opin.sym} 1000 -700 0 0 {name=p4 lab=CMC}
 C {iopin.sym} 1000 -670 0 0 {name=p5 lab=VDD}
 C {iopin.sym} 1000 -640 0 0 {name=p6 lab=VSS}
@@ -32,34 +33,23 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 650 -550 0 0 {name=CB W=10 L=10 MF=1 model=cap
 C {lab_pin.sym} 650 -580 0 1 {name=l9 lab=avg}
 C {lab_pin.sym} 650 -520 0 1 {name=l10 lab=OUTN}
 T {as CA} 670 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 -250 0 0 {name=RBIAS W=0.5 L=103 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 100 -280 0 1 {name=l11 lab=VDD}
-C {lab_pin.sym} 100 -220 0 1 {name=l12 lab=nb}
-C {lab_pin.sym} 80 -250 0 0 {name=l13 lab=VSS}
-T {70 k, 15 uA at tt} 120 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=MC0 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 -130 0 1 {name=l14 lab=nb}
-C {lab_pin.sym} 80 -100 0 0 {name=l15 lab=nb}
-C {lab_pin.sym} 120 -70 0 1 {name=l16 lab=VSS}
-C {lab_pin.sym} 120 -100 0 1 {name=l17 lab=VSS}
-T {tail reference} 60 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MC1 L=1 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MC1 L=1 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 1 {name=l18 lab=sa}
-C {lab_pin.sym} 280 -100 0 0 {name=l19 lab=nb}
+C {lab_pin.sym} 280 -100 0 0 {name=l19 lab=VBN}
 C {lab_pin.sym} 320 -70 0 1 {name=l20 lab=VSS}
 C {lab_pin.sym} 320 -100 0 1 {name=l21 lab=VSS}
-T {90 uA} 260 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=MC2 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {3x the ota's MB1, 75 uA} 260 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=MC2 L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 1 {name=l22 lab=sb}
-C {lab_pin.sym} 480 -100 0 0 {name=l23 lab=nb}
+C {lab_pin.sym} 480 -100 0 0 {name=l23 lab=VBN}
 C {lab_pin.sym} 520 -70 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 520 -100 0 1 {name=l25 lab=VSS}
-T {30 uA, half the CMC sink at balance} 460 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 -250 0 0 {name=RD W=1 L=10 model=res_high_po spiceprefix=X mult=1}
+T {as the ota's MB1, 25 uA, a quarter of the CMC sink at balance} 460 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 -250 0 0 {name=RD W=1 L=4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -280 0 1 {name=l26 lab=sa}
 C {lab_pin.sym} 400 -220 0 1 {name=l27 lab=sb}
 C {lab_pin.sym} 380 -250 0 0 {name=l28 lab=VSS}
-T {3.4 k sets the loop gm} 420 -250 0 0 0.2 0.2 {}
+T {1.7 k, loop gain for 30 mV against 50 deg of margin} 420 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -400 0 0 {name=MC3 L=0.5 W=48 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 280 -400 0 0 {name=l30 lab=avg}
@@ -89,24 +79,24 @@ C {lab_pin.sym} 720 20 0 1 {name=l45 lab=CMC}
 C {lab_pin.sym} 680 50 0 0 {name=l46 lab=CMC}
 C {lab_pin.sym} 720 80 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 720 50 0 1 {name=l48 lab=VSS}
-T {half the ota CMC sinks} 660 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -250 0 0 {name=MC8 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {a quarter of each ota CMC sink} 660 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -250 0 0 {name=MC8 L=0.5 W=64 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -280 0 1 {name=l49 lab=VCM}
 C {lab_pin.sym} 880 -250 0 0 {name=l50 lab=avg}
 C {lab_pin.sym} 920 -220 0 1 {name=l51 lab=kick}
 C {lab_pin.sym} 920 -250 0 1 {name=l52 lab=VCM}
-T {off within 0.3 V of VCM} 860 -210 0 0 0.2 0.2 {}
+T {wide, so it turns on at ss and -40 C} 860 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=MC9 L=20 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -130 0 1 {name=l53 lab=kick}
 C {lab_pin.sym} 880 -100 0 0 {name=l54 lab=VDD}
 C {lab_pin.sym} 920 -70 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 920 -100 0 1 {name=l56 lab=VSS}
 T {weak pull-down} 860 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -100 0 0 {name=MC10 L=0.5 W=20 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -100 0 0 {name=MC10 L=0.5 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -130 0 1 {name=l57 lab=dm}
 C {lab_pin.sym} 1080 -100 0 0 {name=l58 lab=kick}
 C {lab_pin.sym} 1120 -70 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1120 -100 0 1 {name=l60 lab=VSS}
-T {pulls CMC high enough to beat the folded PMOS} 1060 -60 0 0 0.2 0.2 {}
+T {wide, so CMC beats the folded PMOS at ss and -40 C} 1060 -60 0 0 0.2 0.2 {}
 T {MC8 to MC10 end the latch with both outputs low at start-up.
 MC9 stays at W=1: a 0.42 um wide device stalled the operating point at ss.} 800 150 0 0 0.25 0.25 {}
