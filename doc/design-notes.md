@@ -23,12 +23,44 @@ is named. All figures here are from the schematic.
   (positive DC feedback, gain -149 dB). Fixed in the bench.
 - At ss the operating point failed with three circuit copies in one deck, and ngspice's fallback
   gave a false state (33 dB) through the 1 GH / 1 F probe elements. The loop bench now runs one
-  probe copy twice. This remains sensitive to the cmfb tail bias.
-- Open: the output common mode sits 34 mV above VCM at tt, 82 mV above at ss and 82 mV below at
-  ff, because the cmfb tail is biased by a resistor while the ota uses a constant-gm bias. At the
-  crossing ff, 85 C, 1.62 V (not a locked corner) it falls to 0.65 V, the gain drops to 61 dB and
-  start-up does not finish. A half-size constant-gm bias inside the cmfb tracked better but broke
-  the ss operating point, and was taken out again.
+  probe copy twice.
+- The output common mode sat 34 mV above VCM at tt, 82 mV above at ss and 82 mV below at ff,
+  because the cmfb tail was biased by a resistor while the ota uses a constant-gm bias. At the
+  crossing ff, 85 C, 1.62 V it fell to 0.65 V, the gain dropped to 61 dB and start-up did not
+  finish; at ss, -40 C with fast passives the loop deck found a false operating point (10.6 dB)
+  and cmfb_pm read -10.9 deg. A half-size constant-gm bias inside the cmfb tracked better but
+  broke the ss operating point. The cmfb tails now mirror the ota's VBN (a new port on both
+  leaves), and the output common mode reads -1.3, -3.7 and -3.5 mV at tt, ss and ff (loop
+  bench), and -21 to -25 mV at the crossings (crossings configuration).
+- The first stage compressed large charge steps (Charge linearity). Its pair is now twice as
+  wide (lvt, W = 80 um) and degenerated, each side with its own 200 uA tail and 0.5 kOhm between
+  the sources. In a TIA-only scratch deck with 3 ns injected steps, the 128-LSB loss against 16
+  LSB fell from 0.17% to 0.026% at tt and from 0.41% to 0.069% at ss (from 1.04% to 0.15% at tt
+  with 0.3 ns steps). The folded sources rose from 250 to 350 uA, and power from 3.47 to
+  3.95 mW at tt (power bench).
+- With twice the tail, the operating point at tt latched with the pair off: the fixed sink and
+  the controlled sink of the fold could not take 350 uA. The fixed sink shrank and the
+  controlled one became four times the cmfb diode.
+- Mirrors of 8 um fingers against diodes of 4 um fingers ran 13 to 16% more current and put the
+  output common mode 51 mV high. Every VBN mirror now has 4 um fingers.
+- At ss the loop deck's operating point fell back to a transient search, which could leave the
+  amplifier latched. A .nodeset of 0.9 V on both copies fixed it.
+- At ss, -40 C the operating point latched again at 0.17 V, because the catch's lvt PMOS barely
+  conducts there and the cmfb's range was cut by its degeneration. MC8 went to 64 um, MC10 to
+  80 um and RD from 3.4 to 1.7 kOhm.
+- At ff the denser pair left the tail node at 0.23 V, the tail ran 10 to 17% short and the
+  output common mode sat 17 mV low (34 mV at ff, 85 C, 1.62 V). The pair went to 80 um, the
+  VBN mirrors to half density and RS to 2.9 kOhm.
+- Once the common mode was right, dc_gain read 60.7 dB at ff, 85 C, 1.62 V: the PMOS cascode
+  sat at the edge of saturation. MB8 went to 1.5 um and M6, M7, M14 and M15 to 120 um, giving
+  72.5 dB.
+- Tried and undone: MB6 at W = 2 (the sinks fell into triode at ss), MC5 and MC6 at L = 1
+  (cmfb_pm 39 deg at ss, -40 C with fast passives), the VBN mirrors at a quarter density (latch
+  at the same crossing).
+- Open: with the passives crossed against the process (tt with low passives, 1.62 V, 85 C:
+  -36 mV; ss with low passives, 1.62 V, 85 C: -52 mV; ff with high passives, 1.98 V, -40 C:
+  +25 mV), the output common mode leaves the plan's 30 mV (operating points of the TIA-only
+  scratch deck). Neither locked corners nor the crossings configuration include these cases.
 
 ## Charge path
 
