@@ -373,23 +373,39 @@ def characterise(corner, trim=False):
 # STEP COMPRESSION OF THE TIA
 
 COMPRESSION_CENTRE = 512
-COMPRESSION_SIZES = (16, 64, 128)
+COMPRESSION_SIZES = (16, 32, 64, 128)
 
 
 def compression_plan():
-    """Codes that step up and down by each size around mid-scale, and the index of each step."""
+    """Codes that step up and down by each size around mid-scale, and the index of each step.
+
+    Up from 512 the 16-LSB step is the bank's bit 4, down from it one unit against that bit.
+    """
     codes = [COMPRESSION_CENTRE] * 3
     for sign in (1, -1):
-        for size in (16, 32, 64, 128):
+        for size in COMPRESSION_SIZES:
             codes += [COMPRESSION_CENTRE + sign * size, COMPRESSION_CENTRE]
     steps = [index for index in range(3, len(codes)) if codes[index] != codes[index - 1]]
     return codes, steps
 
 
-def compression(corner, table):
-    """Loss of a large step through the whole macro: its output area over its charge into a held node.
+def charge_parts(params, codes, word=32):
+    """Held-node charge of each code from the MSB units and from the LSB side, all words at `word`."""
+    parts = []
+    for code in codes:
+        level, lsb = divmod(int(code), 32)
+        units = sum(params[f"q_msb{unit}"] for unit in range(level))
+        bank = sum(params[f"q_lsb{bit}"] for bit in range(5) if lsb >> bit & 1)
+        bank += sum(params[f"q_trim{bit}"] for bit in range(6) if word >> bit & 1)
+        parts.append((units, bank))
+    return np.array(parts)
 
-    Returns the fitted k_step, and each step's size, loss and what the fit leaves of it.
+
+def compression(corner, params):
+    """Steps through the whole macro: each one's output area against its held-node charge.
+
+    Returns k_step and bank_ratio as fitted, and each step's size, its gain with the LSB side's
+    ratio taken out, and what the fit leaves of its area.
     """
     codes, steps = compression_plan()
     periods = RESET_PERIODS + len(codes) + 1
@@ -399,11 +415,12 @@ def compression(corner, table):
     time, columns = measure.read_wrdata(corner.folder / "steps.txt", ["p", "n"])
     edges = [edge_time(RESET_PERIODS + index) for index in steps]
     areas = measure.step_areas(time, columns["p"] - columns["n"], edges, PERIOD)
-    table = np.asarray(table, dtype=float)
-    charges = np.array([table[codes[index]] - table[codes[index - 1]] for index in steps])
+    parts = charge_parts(params, codes)
+    change = np.array([parts[index] - parts[index - 1] for index in steps])
     sizes = np.array([abs(codes[index] - codes[index - 1]) for index in steps])
-    k_step, loss, residual = measure.compression_fit(sizes, areas / charges, reference=COMPRESSION_SIZES[0])
-    return {"k_step": k_step, "sizes": sizes, "loss": loss, "residual": residual}
+    k_step, bank_ratio, residual = measure.compression_fit(sizes, areas, change[:, 0], change[:, 1])
+    gains = areas / (change[:, 0] + bank_ratio * change[:, 1])
+    return {"k_step": k_step, "bank_ratio": bank_ratio, "sizes": sizes, "gains": gains, "residual": residual}
 
 
 def transient(stop):
@@ -422,9 +439,11 @@ MODEL_KEYS = ([f"q_msb{k}" for k in range(31)] + [f"q_lsb{b}" for b in range(5)]
 
 
 def write_params(corner, params, name="model_params.txt"):
-    """Every parameter the block runs gave; k_step only once the compression run has been made."""
     path = corner.folder / name
-    keys = MODEL_KEYS + ["k_step"] * ("k_step" in params)
+    keys = MODEL_KEYS + ["k_step", "bank_ratio"]
+    missing = [key for key in keys if key not in params]
+    if missing:
+        raise BenchError(f"no block run gave {', '.join(missing)}")
     path.write_text("".join(f"{key} = {params[key]:.9e}\n" for key in keys))
     return path
 

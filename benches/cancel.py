@@ -10,8 +10,9 @@ WARMUP = 16
 def main():
     corner = bench.Corner()
     params = bench.characterise(corner)
+    params.update({key: value for key, value in bench.compression(corner, params).items()
+                   if key in ("k_step", "bank_ratio")})
     table = bench.model_table(corner, params)
-    params["k_step"] = bench.compression(corner, table)["k_step"]
     amplitude = bench.tone_amplitude(table)
     periods = WARMUP + bench.WINDOW + 1
     codes = bench.compensated_codes(table, amplitude, params["d_ns"] * 1e-9, periods,
@@ -34,6 +35,7 @@ def main():
     print(f"code_max = {codes.max()}")
     print(f"d_ns = {params['d_ns']:.4f}")
     print(f"k_step = {params['k_step']:.4e}")
+    print(f"bank_ratio = {params['bank_ratio']:.5f}")
     print(f"cancel_db = {measure.cancellation_db(alone, together):.3f}")
     print(f"cancel_shifted_db = {shifted:.3f}")
     bench.print_cpu()

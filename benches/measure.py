@@ -170,29 +170,27 @@ def step_areas(time, value, edges, period, quiet=1e-9):
 
 # STEP COMPRESSION
 
-def compression_fit(sizes, gains, reference=16):
-    """Fit of the loss k n^2 on steps of n LSB, from each step's output area over its own charge.
+def compression_fit(sizes, areas, unit_charges, bank_charges):
+    """Fit of each step's output area to G (q_units + b q_bank) (1 - k n^2), n its size in LSB.
 
-    A step of n LSB delivers its charge times (1 - k n^2). The gains are normalised to the mean of
-    the steps of `reference` LSB, so the array's own charges and the TIA's transimpedance drop out.
-    Returns (k, loss, residual): the loss of each step against the reference, 1 - g / g_ref, and
-    what the fitted k leaves of it.
+    q_units is the step's charge from MSB units and q_bank from the LSB side (bank and trim), both
+    into a held node. b is the LSB side's charge as the TIA receives it against the units', and k
+    the first stage's compression. The area is linear in G, G b and G k (the product b k is
+    dropped). Returns (k, b, residual), the residual being each area against the fit, relative.
     """
-    sizes = np.asarray(sizes, dtype=float)
-    gains = np.asarray(gains, dtype=float)
-    if sizes.ndim != 1 or sizes.shape != gains.shape or sizes.size < 3:
-        raise MeasureError("expected three or more steps, each with its size and gain")
-    if not (np.all(np.isfinite(sizes)) and np.all(np.isfinite(gains))) or np.any(sizes <= 0):
-        raise MeasureError("a step size or gain is not a finite positive-sized value")
-    at_reference = sizes == reference
-    if not np.any(at_reference) or np.all(at_reference):
-        raise MeasureError(f"the steps need some of {reference} LSB and some of other sizes")
-    ratio = gains / np.mean(gains[at_reference])
-    # ratio (1 - k ref^2) = 1 - k n^2 is linear in k
-    x = reference**2 * ratio - sizes**2
-    k = float(np.sum(x * (ratio - 1)) / np.sum(x * x))
-    predicted = (1 - k * sizes**2) / (1 - k * reference**2)
-    return k, 1 - ratio, ratio - predicted
+    sizes, areas, units, bank = (np.asarray(values, dtype=float) for values in (sizes, areas, unit_charges, bank_charges))
+    if sizes.ndim != 1 or not sizes.shape == areas.shape == units.shape == bank.shape or sizes.size < 4:
+        raise MeasureError("expected four or more steps, each with its size, area and two charges")
+    if not all(np.all(np.isfinite(values)) for values in (sizes, areas, units, bank)) or np.any(sizes <= 0):
+        raise MeasureError("a step's size, area or charge is not a finite value")
+    total = units + bank
+    columns = np.column_stack((units, bank, -sizes**2 * total))
+    if np.linalg.matrix_rank(columns / np.abs(columns).max(axis=0).clip(min=1e-300)) < 3:
+        raise MeasureError("the steps do not separate the units, the LSB side and the compression")
+    gain, gain_bank, gain_k = np.linalg.lstsq(columns, areas, rcond=None)[0]
+    k, b = gain_k / gain, gain_bank / gain
+    predicted = gain * (units + b * bank) * (1 - k * sizes**2)
+    return float(k), float(b), areas / predicted - 1
 
 
 # TRIM

@@ -12,8 +12,9 @@ WARMUP = 16
 def main():
     corner = bench.Corner()
     params = bench.characterise(corner)
+    params.update({key: value for key, value in bench.compression(corner, params).items()
+                   if key in ("k_step", "bank_ratio")})
     table = bench.model_table(corner, params)
-    params["k_step"] = bench.compression(corner, table)["k_step"]
 
     # codes for an ideal array and no delay, so the comparison sees every error of both
     ideal = np.linspace(table[0], table[1023], 1024)

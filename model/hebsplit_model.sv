@@ -8,11 +8,12 @@ module hebsplit_model;
   real q_trim [0:5];
   real d_ns;           // clock edge to charge
   real k_step;         // charge lost by a step of n LSB: k_step n^2, per unit of its charge
+  real bank_ratio;     // LSB side's charge into the TIA against the units', both from held-node runs
 
   bit seen_msb [0:30];
   bit seen_lsb [0:4];
   bit seen_trim [0:5];
-  bit seen_d, seen_k;
+  bit seen_d, seen_k, seen_bank;
 
   // TRIM WORDS
   // Index 0 stays at mid-scale, as the logic drives level 0.
@@ -21,15 +22,16 @@ module hebsplit_model;
   // CHARGE OF ONE CODE
   function automatic real charge(int code);
     int level, lsb, trim;
-    real q;
+    real q, side;
     level = code / 32;
     lsb = code % 32;
     trim = word[level];
     q = 0.0;
+    side = 0.0;
     for (int k = 0; k < level; k++) q += q_msb[k];
-    for (int b = 0; b < 5; b++) if (lsb[b]) q += q_lsb[b];
-    for (int b = 0; b < 6; b++) if (trim[b]) q += q_trim[b];
-    return q;
+    for (int b = 0; b < 5; b++) if (lsb[b]) side += q_lsb[b];
+    for (int b = 0; b < 6; b++) if (trim[b]) side += q_trim[b];
+    return q + bank_ratio * side;
   endfunction
 
   // CHARGE THAT A STEP DELIVERS
@@ -38,7 +40,7 @@ module hebsplit_model;
     real lsb, n;
     lsb = 0.0;
     for (int b = 0; b < 5; b++) lsb += q_lsb[b];
-    lsb = lsb / 31.0;
+    lsb = bank_ratio * lsb / 31.0;
     n = step / lsb;
     return step * (1.0 - k_step * n * n);
   endfunction
@@ -72,6 +74,9 @@ module hebsplit_model;
       end else if (name == "k_step") begin
         k_step = value;
         seen_k = 1;
+      end else if (name == "bank_ratio") begin
+        bank_ratio = value;
+        seen_bank = 1;
       end else begin
         $fatal(1, "%s:%0d: unknown parameter %s", path, line_number, name);
       end
@@ -81,7 +86,7 @@ module hebsplit_model;
     foreach (seen_msb[k]) if (!seen_msb[k]) $fatal(1, "%s: q_msb%0d missing", path, k);
     foreach (seen_lsb[b]) if (!seen_lsb[b]) $fatal(1, "%s: q_lsb%0d missing", path, b);
     foreach (seen_trim[b]) if (!seen_trim[b]) $fatal(1, "%s: q_trim%0d missing", path, b);
-    if (!seen_d) $fatal(1, "%s: d_ns missing", path);
+    if (!(seen_d && seen_k && seen_bank)) $fatal(1, "%s: d_ns, k_step and bank_ratio are all needed", path);
   endtask
 
   function automatic bit is_blank(string line);
@@ -112,7 +117,6 @@ module hebsplit_model;
     if ($value$plusargs("codes=%s", codes_path)) begin
       fd_codes = $fopen(codes_path, "r");
       if (fd_codes == 0) $fatal(1, "cannot open code file %s", codes_path);
-      if (!seen_k) $fatal(1, "%s: k_step is needed for the steps", params_path);
       $fdisplay(fd_out, "# period launch_ns step_c");
       previous = 0;
       period = 0;

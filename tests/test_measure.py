@@ -266,40 +266,60 @@ def test_step_areas_outside_the_waveform_fail():
         measure.step_areas(time, np.zeros_like(time), [10e-9], 50e-9)
 
 
-@pytest.mark.parametrize("k", [5e-7, -2e-7])
-def test_compression_fit_recovers_k(k):
-    sizes = np.array([16, 64, 128, 16, 64, 128])
-    gains = -2500 * (1 - k * sizes**2)
-    fitted, loss, residual = measure.compression_fit(sizes, gains)
-    assert fitted == pytest.approx(k, rel=1e-9)
-    assert loss[2] == pytest.approx(1 - (1 - k * 128**2) / (1 - k * 256), rel=1e-9)
-    assert np.max(np.abs(residual)) < 1e-12
+SIZES = np.array([16, 16, 32, 32, 64, 64, 128, 128, 16, 16, 32, 32, 64, 64, 128, 128])
+LSB_CHARGE = 2.8e-15
+
+
+def plan_charges():
+    """Unit and LSB-side charges of the compression plan's steps (the 16-LSB steps down are one
+    unit against bank bit 4)."""
+    sign = np.array([1, -1] * 4 + [-1, 1] * 4)
+    units = np.where(SIZES == 16, 0.0, SIZES * LSB_CHARGE)
+    units[8:10] = 32 * LSB_CHARGE
+    bank = np.where(SIZES == 16, 16 * LSB_CHARGE, 0.0)
+    bank[8:10] = -16 * LSB_CHARGE
+    return sign * units, sign * bank
+
+
+@pytest.mark.parametrize("k, b", [(5e-7, 1.0), (-2e-7, 1.003), (6e-8, 0.997)])
+def test_compression_fit_recovers_k_and_the_bank_ratio(k, b):
+    units, bank = plan_charges()
+    areas = -2500 * (units + b * bank) * (1 - k * SIZES**2)
+    fitted_k, fitted_b, residual = measure.compression_fit(SIZES, areas, units, bank)
+    assert fitted_k == pytest.approx(k, rel=2e-3, abs=1e-10)
+    assert fitted_b == pytest.approx(b, abs=2e-5)
+    assert np.max(np.abs(residual)) < 5e-5
 
 
 def test_compression_fit_in_either_order():
-    sizes = np.array([128, 64, 16, 16, 64, 128])
-    gains = 1 - 6e-7 * sizes**2
-    forward = measure.compression_fit(sizes, gains)
-    backward = measure.compression_fit(sizes[::-1], gains[::-1])
-    assert forward[0] == pytest.approx(backward[0], rel=1e-12)
-    assert forward[1][0] == pytest.approx(backward[1][-1], rel=1e-12)
+    units, bank = plan_charges()
+    areas = (units + 1.002 * bank) * (1 - 6e-7 * SIZES**2)
+    forward = measure.compression_fit(SIZES, areas, units, bank)
+    backward = measure.compression_fit(SIZES[::-1], areas[::-1], units[::-1], bank[::-1])
+    assert forward[0] == pytest.approx(backward[0], rel=1e-9)
+    assert forward[1] == pytest.approx(backward[1], rel=1e-12)
+    assert forward[2][0] == pytest.approx(backward[2][-1], abs=1e-9)
 
 
 def test_compression_fit_leaves_what_the_square_does_not_explain():
-    sizes = np.array([16, 64, 128])
-    gains = np.array([1.0, 0.999, 0.99])  # not a square law
-    _, _, residual = measure.compression_fit(sizes, gains)
-    assert np.max(np.abs(residual)) > 1e-4
+    units, bank = plan_charges()
+    areas = units + bank
+    areas[6] *= 1.01  # one 128-LSB step off the square law
+    _, _, residual = measure.compression_fit(SIZES, areas, units, bank)
+    assert np.max(np.abs(residual)) > 3e-3
 
 
-@pytest.mark.parametrize("sizes, gains", [
-    ([64, 128, 128], [1.0, 0.99, 0.99]),        # no reference step
-    ([16, 64, 128], [1.0, float("nan"), 0.99]),  # garbled gain
-    ([16, 64], [1.0, 0.99]),                     # too few
-])
-def test_compression_fit_refuses_bad_input(sizes, gains):
+def test_compression_fit_refuses_bad_input():
+    units, bank = plan_charges()
+    areas = units + bank
     with pytest.raises(measure.MeasureError):
-        measure.compression_fit(sizes, gains)
+        measure.compression_fit(SIZES[:3], areas[:3], units[:3], bank[:3])      # too few
+    garbled = areas.copy()
+    garbled[2] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        measure.compression_fit(SIZES, garbled, units, bank)
+    with pytest.raises(measure.MeasureError):
+        measure.compression_fit(SIZES, areas, units, np.zeros_like(bank))       # no LSB side
 
 
 def test_step_charges_outside_the_window_fail():

@@ -39,13 +39,13 @@ def read_params(path):
 def charge(params, code, words):
     level, lsb = divmod(code, 32)
     word = words.get(level, 32)
-    return (sum(params[f"q_msb{k}"] for k in range(level))
-            + sum(params[f"q_lsb{b}"] for b in range(5) if lsb >> b & 1)
+    side = (sum(params[f"q_lsb{b}"] for b in range(5) if lsb >> b & 1)
             + sum(params[f"q_trim{b}"] for b in range(6) if word >> b & 1))
+    return sum(params[f"q_msb{k}"] for k in range(level)) + params["bank_ratio"] * side
 
 
 def delivered(params, step):
-    lsb = sum(params[f"q_lsb{b}"] for b in range(5)) / 31
+    lsb = params["bank_ratio"] * sum(params[f"q_lsb{b}"] for b in range(5)) / 31
     return step * (1 - params["k_step"] * (step / lsb) ** 2)
 
 
@@ -63,9 +63,9 @@ def test_steps(model):
     # level 3 to 4 is MSB unit 3 alone
     assert q[1] == pytest.approx(delivered(params, params["q_msb3"]), rel=1e-5)
     # lsb 31 to 32 is the first MSB unit against the whole LSB bank
-    assert q[3] == pytest.approx(delivered(params, params["q_msb0"] - sum(params[f"q_lsb{b}"] for b in range(5))), rel=1e-5)
+    assert q[3] == pytest.approx(delivered(params, charge(params, 32, {}) - charge(params, 31, {})), rel=1e-5)
     # word 40 at level 1 adds trim bit 3 to LSB bit 1
-    assert q[4] == pytest.approx(delivered(params, params["q_lsb1"] + params["q_trim3"]), rel=1e-5)
+    assert q[4] == pytest.approx(delivered(params, params["bank_ratio"] * (params["q_lsb1"] + params["q_trim3"])), rel=1e-5)
     # the last step, against the equations with word 40 at level 1
     assert q[5] == pytest.approx(delivered(params, charge(params, 1023, {1: 40}) - charge(params, 33, {1: 40})), rel=1e-5)
 
@@ -105,7 +105,8 @@ def test_bad_code(model, tmp_path):
 
 def test_compression_of_a_large_step(model, tmp_path):
     # codes 512, 640, 512, 528: steps of +128, -128 and +16 LSB on an ideal array with k = 1e-6
-    lines = [line for line in PARAMS.read_text().splitlines() if not line.startswith("q_")]
+    lines = [line for line in PARAMS.read_text().splitlines() if not line.startswith(("q_", "bank_ratio"))]
+    lines.append("bank_ratio = 1.0")
     lines += [f"q_msb{k} = 8.96e-14" for k in range(31)]
     lines += [f"q_lsb{b} = {2.8e-15 * (1 << b):.6e}" for b in range(5)]
     lines += [f"q_trim{b} = {0.35e-15 * (1 << b):.6e}" for b in range(6)]
@@ -123,9 +124,24 @@ def test_compression_of_a_large_step(model, tmp_path):
     assert loss == pytest.approx(1e-6 * (128 ** 2 - 16 ** 2) / (1 - 1e-6 * 16 ** 2), rel=1e-4)
 
 
-def test_steps_need_the_compression(model, tmp_path):
+@pytest.mark.parametrize("name", ["k_step", "bank_ratio", "d_ns"])
+def test_every_block_run_figure_is_needed(model, tmp_path, name):
     path = tmp_path / "params.txt"
     path.write_text("\n".join(line for line in PARAMS.read_text().splitlines()
-                              if not line.startswith("k_step")) + "\n")
-    assert run(model, f"+params={path}", "+table").returncode == 0
+                              if not line.startswith(name)) + "\n")
+    assert run(model, f"+params={path}", "+table").returncode != 0
     assert run(model, f"+params={path}", f"+codes={CODES}").returncode != 0
+
+
+def test_the_lsb_side_follows_its_ratio(model, tmp_path):
+    # code 31 is the whole bank with word 32 at level 0, so its charge scales with bank_ratio
+    lines = [line for line in PARAMS.read_text().splitlines() if not line.startswith("bank_ratio")]
+    tables = []
+    for ratio in (1.0, 1.01):
+        path = tmp_path / f"params{ratio}.txt"
+        path.write_text("\n".join(lines + [f"bank_ratio = {ratio}"]) + "\n")
+        done = run(model, f"+params={path}", "+table")
+        assert done.returncode == 0, done.stdout + done.stderr
+        tables.append({int(row[0]): float(row[1]) for row in rows(done.stdout)})
+    assert tables[1][31] == pytest.approx(1.01 * tables[0][31], rel=1e-6)
+    assert tables[1][32] - tables[1][0] == pytest.approx(tables[0][32] - tables[0][0], rel=1e-3)
