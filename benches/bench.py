@@ -376,15 +376,21 @@ COMPRESSION_CENTRE = 512
 COMPRESSION_SIZES = (16, 32, 64, 128)
 
 
+COMPRESSION_HOLD = 2
+
+
 def compression_plan():
     """Codes that step up and down by each size around mid-scale, and the index of each step.
 
     Up from 512 the 16-LSB step is the bank's bit 4, down from it one unit against that bit.
+    Each code is held two periods: at ss the loop's tail still holds 0.07% of a step 50 ns after
+    its edge, which a one-period window would lose from its area.
     """
     codes = [COMPRESSION_CENTRE] * 3
     for sign in (1, -1):
         for size in COMPRESSION_SIZES:
-            codes += [COMPRESSION_CENTRE + sign * size, COMPRESSION_CENTRE]
+            codes += [COMPRESSION_CENTRE + sign * size] * COMPRESSION_HOLD
+            codes += [COMPRESSION_CENTRE] * COMPRESSION_HOLD
     steps = [index for index in range(3, len(codes)) if codes[index] != codes[index - 1]]
     return codes, steps
 
@@ -414,7 +420,7 @@ def compression(corner, params):
     run_deck(corner, "steps", macro_deck(corner, "step compression", codes, periods, control=control))
     time, columns = measure.read_wrdata(corner.folder / "steps.txt", ["p", "n"])
     edges = [edge_time(RESET_PERIODS + index) for index in steps]
-    areas = measure.step_areas(time, columns["p"] - columns["n"], edges, PERIOD)
+    areas = measure.step_areas(time, columns["p"] - columns["n"], edges, COMPRESSION_HOLD * PERIOD)
     parts = charge_parts(params, codes)
     change = np.array([parts[index] - parts[index - 1] for index in steps])
     sizes = np.array([abs(codes[index] - codes[index - 1]) for index in steps])
