@@ -420,10 +420,15 @@ def compression(corner, params):
     run_deck(corner, "steps", macro_deck(corner, "step compression", codes, periods, control=control))
     time, columns = measure.read_wrdata(corner.folder / "steps.txt", ["p", "n"])
     edges = [edge_time(RESET_PERIODS + index) for index in steps]
-    areas = measure.step_areas(time, columns["p"] - columns["n"], edges, COMPRESSION_HOLD * PERIOD)
+    # Each step away from 512 is paired with the step back, and the half difference of their
+    # areas is taken. The offset and the clock's feedthrough are alike in both and drop out; a
+    # level read before each edge would carry tens of uV of them into a 100 ns window.
+    areas = measure.step_areas(time, columns["p"] - columns["n"], edges, COMPRESSION_HOLD * PERIOD, level=0.0)
     parts = charge_parts(params, codes)
     change = np.array([parts[index] - parts[index - 1] for index in steps])
-    sizes = np.array([abs(codes[index] - codes[index - 1]) for index in steps])
+    areas = (areas[0::2] - areas[1::2]) / 2
+    change = (change[0::2] - change[1::2]) / 2
+    sizes = np.array([abs(codes[index] - codes[index - 1]) for index in steps[0::2]])
     k_step, bank_ratio, residual = measure.compression_fit(sizes, areas, change[:, 0], change[:, 1])
     gains = areas / (change[:, 0] + bank_ratio * change[:, 1])
     return {"k_step": k_step, "bank_ratio": bank_ratio, "sizes": sizes, "gains": gains, "residual": residual}

@@ -155,16 +155,17 @@ def step_charges(time, current, edges, period):
     return np.array(charges), np.array(centroids)
 
 
-def step_areas(time, value, edges, period, quiet=1e-9):
-    """Area of the value in each window [edge, edge + period), less its level `quiet` before the edge."""
+def step_areas(time, value, edges, period, quiet=1e-9, level=None):
+    """Area of the value in each window [edge, edge + period), less its level `quiet` before the
+    edge, or less a fixed `level` where one is given."""
     time, value = _checked(time, value)
     areas = []
     for edge in edges:
         if edge - quiet < time[0] or edge + period > time[-1] * (1 + 1e-12):
             raise MeasureError(f"the window at {edge} s lies outside the waveform")
         grid = np.linspace(edge, edge + period, 4001)
-        level = _interpolate(time, value, np.array([edge - quiet]))[0]
-        areas.append(np.trapezoid(_interpolate(time, value, grid) - level, grid))
+        base = _interpolate(time, value, np.array([edge - quiet]))[0] if level is None else level
+        areas.append(np.trapezoid(_interpolate(time, value, grid) - base, grid))
     return np.array(areas)
 
 
