@@ -345,3 +345,15 @@ def test_window_mean_outside_or_reversed_fails(start, stop):
     time = np.linspace(0, 200e-9, 2001)
     with pytest.raises(measure.MeasureError):
         measure.window_mean(time, np.ones_like(time), start, stop)
+
+
+def test_step_areas_against_a_fixed_level():
+    # a 5 uV blip just before the edge would move a 100 ns area by 5e-13 if read as the level
+    time = np.linspace(0, 200e-9, 200001)
+    edge = 50e-9
+    value = 1e-3 + np.where(time >= edge, 0.1 * np.exp(-(time - edge) / 3e-9), 0.0)
+    value += np.where(np.abs(time - (edge - 1e-9)) < 0.2e-9, 5e-6, 0.0)
+    fixed = measure.step_areas(time, value, [edge], 100e-9, level=1e-3)[0]
+    assert fixed == pytest.approx(0.1 * 3e-9, rel=1e-4)
+    read = measure.step_areas(time, value, [edge], 100e-9)[0]
+    assert read - fixed == pytest.approx(-5e-6 * 100e-9, rel=1e-2)
