@@ -165,6 +165,9 @@ def run_deck(corner, name, text):
     """Run one ngspice deck in the corner's folder; any error voids the run."""
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
+
+    # the simulator's own count of time points, iterations and load time goes into the log
+    text = re.sub(r"^quit$", "rusage all\nquit", text, count=1, flags=re.M)
     deck.write_text(text)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.folder, stdout=handle,
@@ -348,7 +351,8 @@ def transient(stop):
     """The transient: steps limited by truncation error, not by a fixed maximum.
 
     KLU and device bypass take a third off a macro transient; they stay out of the .ac decks,
-    where they broke the loop measurements.
+    where they broke the loop measurements. Trap with the trtol of 1 that XSPICE imposes stays,
+    because gear moved the block run's LSB charges by 11% and a trtol of 2 by 1.7%.
     """
     return f"option klu bypass=1\ntran 0.5n {stop:.6e} 0 5n\n"
 

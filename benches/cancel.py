@@ -4,7 +4,9 @@
 import bench
 import measure
 
-WARMUP = 16
+# The reset synchroniser and the exit from park fill the first 3 periods. From 4 on, the tone bin
+# of a 16-period tt run moved by less than -110 dB of the tone as its window slid a period at a time.
+WARMUP = 4
 
 
 def main():

@@ -6,7 +6,10 @@ import numpy as np
 
 import bench
 
-WARMUP = 16
+# The reset synchroniser and the exit from park fill the first 3 periods. From 4 on, the replica's
+# bin in 16-period runs at tt and ss moved by less than -109 dB of its size as its window slid a
+# period at a time.
+WARMUP = 4
 
 
 def main():
