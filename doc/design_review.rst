@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
-A second reading of the plan and the specification added cases S1 to S4. Each finding is kept
-here with the fix as built and the test or run that covers it. Figures come from the schematic at
+A second reading of the plan and the specification added cases S1 to S4. A review of the first
+cut by short runs added C1 to C6, and a review of the plan changed after it added D1 to D4. Each
+finding is kept here with the fix as built and the test or run that covers it. Figures come from the schematic at
 tt unless stated, from the runs named in the README's table of results.
 
 .. list-table::
@@ -35,15 +36,17 @@ tt unless stated, from the runs named in the README's table of results.
        the limit of an ever finer uniform resampling. No point sampling is used.
      - tests/test_measure.py: an analytic tone and an exact impulse replica through a one-pole
        filter cancel by over 80 dB, 1 ns of unmodelled delay costs the expected depth, and a
-       swapped sign doubles the tone. The shift of the grid on transistors is not run yet.
+       swapped sign doubles the tone. On transistors the cancel bench prints cancel_shifted_db,
+       the same window taken 2 ns later, beside cancel_db at every corner.
    * - R4
      - The model had no clock-to-charge delay d.
      - fatal
      - d is measured at each corner by the block run (clock at 50% to the charge centroid into a
        held virtual ground) and used by the model and the code computation.
      - array bench prints d_ns, d_up_ns and d_down_ns. tests/test_bench.py shows that codes
-       computed without the delay lose the depth (under 45 dB). The model_match run with d
-       forced to 0 at ss is not run yet.
+       computed without the delay lose the depth (under 45 dB). The model_match bench prints
+       phase_err_zero_delay_deg, the model's phase with d forced to 0, beside phase_err_deg at
+       every corner: 0.87 deg against 0.006 deg at tt.
    * - R5
      - Trim words that accumulate every error carry the ratio error as a ramp and saturate.
      - serious
@@ -79,8 +82,9 @@ tt unless stated, from the runs named in the README's table of results.
      - At ss, 1.62 V, -40 C the VCM transmission gate and the LSBN reset work in subthreshold.
      - serious
      - lvt devices at L = 0.35 um on the park legs and the LSBN reset.
-     - lsbrst bench prints the on-resistances (13.5 kOhm park, 9 kOhm reset at ss). Park to
-       first code at ss is not run yet.
+     - lsbrst bench prints the on-resistances (13.5 kOhm park, 9 kOhm reset at ss), the refsw3
+       bench the park leg's at every corner (20.9 kOhm at ss). The array bench prints the first
+       unit's charge error, the step one period after the park is left: -0.0009% at ss.
    * - S1
      - LSBN has no DC path in continuous reception and drifts to a rail over some 80 ms.
      - serious
@@ -109,3 +113,69 @@ tt unless stated, from the runs named in the README's table of results.
      - The datasheet allows at most 2 pF to ground and at least 20 kOhm to VCM per output.
      - loop and cmfb benches print the worse of no load and maximum load; the macro benches
        carry the maximum load.
+   * - C1
+     - The TIA compresses the replica's charge steps: a 128-LSB step lost 1.03% of its output
+       area against a small step at tt, about twice that at ss, from a weakly inverted input pair
+       and plate edges of 0.4 ns.
+     - fatal
+     - Plate edges of about 3 ns from resistive switch legs (refsw3), and a degenerated input
+       pair with twice the tail current (ota). The model scales each step by (1 - k n^2), with k
+       and the LSB side's charge ratio fitted at the corner by the compression run.
+     - linearity bench at every corner, rows charge_loss_typ, charge_loss and step_model of the
+       project's own; cancel and model_match at every corner.
+   * - C2
+     - The trim's fixed-time sample reads the reference bounce of the LSB bank's step as a
+       +42 to -41 LSB ramp, so every word saturates.
+     - fatal
+     - Trim mode (D1).
+     - trim bench on three mismatch seeds; the nominal array and the 100 ps skew case.
+   * - C3
+     - The cmfb tail is biased by a resistor, so the output common mode drifts and the TIA
+       fails at ff, 85 C, 1.62 V with low passives (61 dB, start-up stuck).
+     - serious
+     - The cmfb tails mirror the ota's own bias (VBN), centred on VCM.
+     - crossings configuration (slow and cold with fast passives, fast and hot at 1.62 V with
+       low and with high passives): loop, cmfb, startup, refsw3 and settle rows at the
+       specification's limits, and the output common mode within 30 mV.
+   * - C4
+     - Runs started outside signoff lack ngbehavior=hsa and simulate another circuit.
+     - serious
+     - A stand-alone corner writes signoff's start-up file into its run folder.
+     - tests/test_bench.py: a stand-alone run reads the file, a deck elsewhere does not.
+   * - C5
+     - The model's Rf, Cf, settling constant and DC gain were typed in and never used.
+     - serious
+     - Dropped until the model's response uses them. Every parameter the model reads comes from
+       the block runs at the corner (charges, d, k_step, bank_ratio), and a missing one stops it.
+     - tests/test_model.py; model_match at every corner.
+   * - C6
+     - Ideal control inputs, no plate-line wire estimate, trim switches off their R_on x C
+       scaling, measurements without known-answer tests.
+     - minor
+     - Plate lines carry 20 fF each. Switch legs are fingers of one width and lengthen below
+       S = 1. Known-answer tests of the block run's signs, the settling reference, the supply
+       mean and the step windows.
+     - refsw3 bench (row switch_match, R_on x C spread over S = 1 to 16 within 10%, trim bits
+       printed); pytest.
+   * - D1
+     - An area read of the trim is not the specification's sample, and a hold mode without a
+       reset would clip and drift.
+     - serious
+     - Trim mode: Rf switched out at its summing-node end, Cf reset while CLK is low, the output
+       sampled a fixed time after the edge less the reset level.
+     - trim bench on three mismatch seeds; the nominal array trims to 32 +- 1.
+   * - D3
+     - Edges alone cannot cut the loss under 0.1% at ss without breaking settle, and a wider
+       pair at equal GBW costs gain.
+     - serious
+     - The circuit to 0.25% at tt and 0.5% at every corner, the rest carried by the model's
+       (1 - k n^2), agreeing within 0.1%.
+     - linearity bench, both figures at every corner.
+   * - D4
+     - Nine long transients of about 40 CPU minutes are two waves past the 60-minute plan.
+     - serious
+     - Warm-up cut from 16 to 4 periods, shown from the output (the window's bin moves by under
+       -110 dB of the tone once it starts 4 periods after reset). Each run's log holds
+       ngspice's account of its time points and iterations. No solver setting passed the
+       accuracy test, so the runs are not yet under 20 CPU minutes.
+     - CPU time of each bench printed as cpu_s; CI's wall time in the closing note.
