@@ -170,3 +170,24 @@ is named. All figures here are from the schematic.
   TIA's feedback network, or in the .ac reference for the tone alone. The TIA's input common
   mode sits at 0.92 V at tt, and the gap grows at ss. Next: a transient of the tone alone beside
   the .ac reference, and the block run with its held node at the TIA's own input common mode.
+
+## Run time
+
+- CI took 74 minutes on 8 cores against the 30-minute aim, set by nine transients of about 40
+  CPU minutes. A profile of the cancel transient (ngspice's rusage, now written into every run's
+  log) gave 93 accepted time points in an idle period and about 257 in an active one, most of
+  them after the breakpoints of the 200 ps bench edges, the bridges' 100 ps ramps and the plate
+  switching, where ngspice restarts at a tenth of the step and first order. Loading the 1800
+  BSIM4 devices is about 71% of the time, at 3.4 to 4.4 Newton iterations a point, and each
+  deck spends 45 to 55 s on expansion and parsing. The maximum step never limits.
+- Settings tried on the block run and a short macro run, each against the current ones: gear
+  with maxord 2 (33% more steps, LSB charges +11%, MSB/LSB ratio to -5.4%), trtol 2 for the
+  XSPICE devices (15% fewer steps, charges moved up to 1.7%), trtol 0.5 (time step too small).
+  None passed, so trap with trtol 1, KLU and bypass stay. A tighter reltol of 2e-5 moved the
+  LSB bits' block-run charges by up to 0.8%, so the block run's LSB charges are good to about
+  that; the compression run's fitted LSB-side ratio absorbs it for the model.
+- The warm-up was 16 periods. A window slid one period at a time over 147-period runs moved
+  the tone bin by -95 dB of the tone when it started 3 periods after reset and by under -110 dB
+  from 4 on, at tt for the cancel codes and at tt and ss for the replica alone. The warm-up is
+  now 4 periods, which took 8% off the cancel and model_match transients.
+- Open: each long transient still takes about 22 CPU minutes at tt under CI load, against 20.
