@@ -223,18 +223,19 @@ def compensated_codes(charge_table, amplitude, delay, periods, first_period):
 
 # MACRO DECKS
 
-MACRO_PINS = ("clk rst_n park " + " ".join(f"code{bit}" for bit in range(9, -1, -1)) + " trim_we "
+MACRO_PINS = ("clk rst_n park trim_mode " + " ".join(f"code{bit}" for bit in range(9, -1, -1)) + " trim_we "
               + " ".join(f"trim_addr{bit}" for bit in range(4, -1, -1)) + " "
               + " ".join(f"trim_data{bit}" for bit in range(5, -1, -1))
               + " inp inn outp outn vrefp vcm vrefn vpwr vss")
 LOAD = "cloadp outp 0 2p\ncloadn outn 0 2p\nrloadp outp vcm 20k\nrloadn outn vcm 20k\n"
 
 
-def control_sources(corner, periods, codes, trim_writes=()):
-    """Reset, park, code bus and trim port, all from the bench through 200 ps edges.
+def control_sources(corner, periods, codes, trim_writes=(), trim_mode=()):
+    """Reset, park, trim mode, code bus and trim port, each through 50 Ohm with 200 ps edges.
 
-    The macro is parked for the first periods; codes[n] is registered at the edge of period
-    RESET_PERIODS + n. trim_writes holds (period, address, word) for the write port.
+    The macro is parked for the first periods; codes[n] and trim_mode[n] are registered at the
+    edge of period RESET_PERIODS + n, and trim mode is off where trim_mode ends.
+    trim_writes holds (period, address, word) for the write port.
     """
     vdd = corner.vdd
     release = RESET_PERIODS * PERIOD
@@ -242,6 +243,9 @@ def control_sources(corner, periods, codes, trim_writes=()):
     full = [int(codes[0])] * RESET_PERIODS + [int(code) for code in codes]
     full += [full[-1]] * max(0, periods - len(full))
     text.append(bus_sources("code", 10, full, vdd))
+    mode = [0] * RESET_PERIODS + [int(bool(value)) for value in trim_mode]
+    mode += [0] * max(0, periods - len(mode))
+    text.append(bus_sources("trim_mode", 0, mode, vdd))
     enable = [0] * periods
     address = [0] * periods
     data = [0] * periods
@@ -252,12 +256,19 @@ def control_sources(corner, periods, codes, trim_writes=()):
     text.append(bus_sources("trim_we", 0, enable, vdd))
     text.append(bus_sources("trim_addr", 5, address, vdd))
     text.append(bus_sources("trim_data", 6, data, vdd))
-    return "".join(text)
+
+    # SOURCE IMPEDANCE
+    lines = []
+    for line in "".join(text).splitlines():
+        name, pin, rest = line.split(" ", 2)
+        lines.append(f"{name} {pin}_src {rest}\nr{pin} {pin}_src {pin} 50\n")
+    return "".join(lines)
 
 
-def macro_deck(corner, title, codes, periods, amplitude=0.0, trim_writes=(), control="", image=None):
+def macro_deck(corner, title, codes, periods, amplitude=0.0, trim_writes=(), control="", image=None,
+               trim_mode=()):
     return (f"Hebsplit macro: {title}\n" + includes(corner, image=image) + supplies() + clock_source()
-            + control_sources(corner, periods, codes, trim_writes) + mixer(amplitude)
+            + control_sources(corner, periods, codes, trim_writes, trim_mode) + mixer(amplitude)
             + f"xdut {MACRO_PINS} hebsplit\n" + LOAD
             + ".control\nset num_threads=1\n" + control + ".endc\n.end\n")
 
@@ -269,7 +280,7 @@ def held_deck(corner, title, codes, periods, control="", trim_writes=()):
     logic_pins = MACRO_PINS.split(" inp ")[0]
     return (f"Hebsplit charge path into a held virtual ground: {title}\n" + includes(corner)
             + supplies() + clock_source() + control_sources(corner, periods, codes, trim_writes)
-            + f"xlogic {logic_pins} {ups} {downs} lsb_rst vpwr vss logic\n"
+            + f"xlogic {logic_pins} {ups} {downs} lsb_rst rf_off cf_rst vpwr vss logic\n"
             + f"xcdac top_p top_n {ups} {downs} lsb_rst vrefp vcm vrefn vpwr vss cdac\n"
             + "vholdp top_p 0 0.9\nvholdn top_n 0 0.9\n"
             + ".control\nset num_threads=1\n" + control + ".endc\n.end\n")
@@ -417,7 +428,7 @@ def tone_reference(corner, code=512):
     deck = (f"Hebsplit tone alone at the tone frequency\n" + includes(corner, ["spice/cdac.spice", "spice/tia.spice"])
             + supplies() + parked_code_sources(code) + "vlsbrst lsb_rst 0 0\n"
             + f"xcdac inp inn {ups} {downs} lsb_rst vrefp vcm vrefn vpwr vss cdac\n"
-            + "xtia inp inn outp outn vcm vpwr vss tia\n" + LOAD
+            + "xtia inp inn outp outn vcm vss vss vpwr vss tia\n" + LOAD
             + "itonep vcm inp dc 0 ac 0.5 -90\nitonen vcm inn dc 0 ac 0.5 90\n"
             + "rmixp inp vcm 5k\ncmixp inp vcm 0.5p\nrmixn inn vcm 5k\ncmixn inn vcm 0.5p\n"
             + ".control\nset num_threads=1\n"

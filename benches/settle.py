@@ -14,11 +14,13 @@ TAIL = 2
 
 
 def feedback_network(corner):
-    """Rf and Cf as the kit models them at this corner, from a copy of each device."""
+    """Rf with its closed switch, and Cf, as the kit models them at this corner, from a copy of each device."""
     deck = ("Feedback devices of the TIA\n" + bench.includes(corner, []) +
-            "vr a 0 1\nxrf a 0 0 sky130_fd_pr__res_high_po W=2 L=14.15 mult=1 m=1\n"
+            "vpwr vpwr 0 {vdd}\nvsum sum 0 0.9\nvout out 0 0.91\n"
+            "xrf rfend out 0 sky130_fd_pr__res_high_po W=2 L=14.15 mult=1 m=1\n"
+            "xswitch sum rfend out 0 0 vpwr 0 fbsw\n"
             "vc b 0 dc 0 ac 1\nxcf b 0 sky130_fd_pr__cap_mim_m3_1 W=24.35 L=24.35 MF=1 m=1\n"
-            ".control\nset num_threads=1\nop\nprint -1/i(vr)\n"
+            ".control\nset num_threads=1\nop\nprint 0.01/i(vsum)\n"
             "ac lin 1 1meg 1meg\nprint imag(i(vc))/(2*pi*1e6)\nquit\n.endc\n.end\n")
     log = bench.run_deck(corner, "network", deck)
     values = re.findall(r"^\S+\s*=\s*(\S+)", log, re.M)

@@ -8,7 +8,7 @@ Vref ref 0 0.9
 Rref ref vcm 20
 
 * TIA WITH MIXER, ARRAY AND OUTPUT LOAD
-XT sp sn op on vcm vdd 0 tia
+XT sp sn op on vcm 0 0 vdd 0 tia
 Rmixp sp vcm 5k
 Cmixp sp vcm 0.5p
 Rmixn sn vcm 5k

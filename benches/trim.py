@@ -17,21 +17,41 @@ import bench
 import measure
 
 LEAD = 4      # the first two codes fall in the reset synchroniser
-HOLD = 3
-WRITE = 40    # the shell finds the file at a falling edge, then writes one word a period
+ENTRY = 2     # trim mode at a held code: the second period is the first null step
+HOLD = 1
+LOADING = 3   # the shell finds the file at a falling edge, then writes one word a period
+SETTLE = 2
 SEQUENCE = measure.TRIM_SEQUENCE
 STEPS = len(SEQUENCE) - 1
 IMAGE = "build/logic/hebsplit_trim.vvp"
+SAMPLE = 20e-9        # after the rising edge, ahead of the falling edge at 25 ns
+RESET_LEVEL = 1e-9    # before the rising edge, while Cf is still held in reset
 
 
-def timeline():
-    codes = [SEQUENCE[0]] * LEAD + SEQUENCE + [SEQUENCE[0]] * HOLD
-    first = LEAD
-    stop = len(codes)
-    codes += [SEQUENCE[0]] * WRITE
-    recheck = len(codes)
-    codes += SEQUENCE + [SEQUENCE[0]] * 2
-    return codes, first, stop, recheck
+class Timeline:
+    """Codes and trim mode of every period, and where each pass starts.
+
+    The trim pass and the recheck run in trim mode, each after two null steps at code 31. The
+    normal-mode pass between them is the cross-check; it runs while the shell writes the words,
+    which land one a period ahead of the level that uses them.
+    """
+
+    def __init__(self):
+        idle = SEQUENCE[0]
+        self.codes = [idle] * LEAD
+        self.mode = [0] * LEAD
+        self.codes += [idle] * ENTRY + SEQUENCE
+        self.mode += [1] * (ENTRY + len(SEQUENCE))
+        self.first = LEAD + ENTRY
+        self.codes += [idle] * HOLD
+        self.mode += [0] * HOLD
+        self.stop = len(self.codes)
+        self.codes += [idle] * LOADING + SEQUENCE + [idle] * SETTLE
+        self.mode += [0] * (LOADING + len(SEQUENCE) + SETTLE)
+        self.check = self.stop + LOADING
+        self.codes += [idle] * ENTRY + SEQUENCE + [idle]
+        self.mode += [1] * (ENTRY + len(SEQUENCE) + 1)
+        self.recheck = len(self.codes) - len(SEQUENCE) - 1
 
 
 def step_edges(first):
@@ -39,26 +59,38 @@ def step_edges(first):
     return np.array([bench.edge_time(bench.RESET_PERIODS + first + k + 1) for k in range(STEPS)])
 
 
+def null_edges(first):
+    """Edges of the two periods before a trim-mode pass, where the code does not change."""
+    return np.array([bench.edge_time(bench.RESET_PERIODS + first - 1 + k) for k in range(2)])
+
+
 def differential(path):
     time, columns = measure.read_wrdata(path, ["p", "n"])
     return time, columns["p"] - columns["n"]
 
 
-def peak_offset(time, output, edges):
-    """Sampling time after the edge: the peak of the first LSB-bank step, used for every step."""
-    edge = edges[1]
-    window = (time > edge) & (time < edge + 20e-9)
-    if not np.any(window):
-        raise measure.MeasureError("no samples after the first bank step")
-    baseline = np.interp(edge - 1e-9, time, output)
-    peak = np.argmax(np.abs(output[window] - baseline))
-    return float(time[window][peak] - edge)
+# MEASUREMENT
+
+def _level(time, output, when):
+    when = np.asarray(when, dtype=float)
+    if np.any(when < time[0]) or np.any(when > time[-1]):
+        raise measure.MeasureError("a sample time lies outside the waveform")
+    keep = np.append(np.diff(time) > 0, True)
+    return np.interp(when, time[keep], output[keep])
 
 
-def sampled_steps(time, output, edges, offset):
-    before = np.interp(edges - 1e-9, time, output)
-    after = np.interp(edges + offset, time, output)
-    return after - before
+def sampled_steps(time, output, edges, sample=SAMPLE, reset=RESET_LEVEL):
+    """Output a fixed time after each edge, less its reset level just before the edge."""
+    edges = np.asarray(edges, dtype=float)
+    return _level(time, output, edges + sample) - _level(time, output, edges - reset)
+
+
+def held_steps(time, output, edges, nulls):
+    """Sampled steps less the mean null step, which holds the reset kick and the offset drift."""
+    steps = sampled_steps(time, output, edges)
+    if len(nulls) == 0:
+        raise measure.MeasureError("no null step to subtract")
+    return steps - np.mean(sampled_steps(time, output, nulls))
 
 
 def integrated_steps(time, output, edges):
@@ -66,34 +98,59 @@ def integrated_steps(time, output, edges):
     result = []
     for edge in edges:
         grid = np.linspace(edge, edge + bench.PERIOD, 4001)
-        baseline = np.interp(edge - 1e-9, time, output)
-        result.append(np.trapezoid(np.interp(grid, time, output) - baseline, grid))
+        baseline = _level(time, output, edge - 1e-9)
+        result.append(np.trapezoid(_level(time, output, grid) - baseline, grid))
     return np.array(result)
+
+
+def pass_steps(path, first):
+    time, output = differential(path)
+    return held_steps(time, output, step_edges(first), null_edges(first))
 
 
 # WORDS, WHILE NGSPICE IS STOPPED
 
 def words(folder):
     folder = pathlib.Path(folder)
-    _, first, _, _ = timeline()
-    time, output = differential(folder / "part1.txt")
-    edges = step_edges(first)
-    offset = peak_offset(time, output, edges)
-    steps = sampled_steps(time, output, edges, offset)
+    steps = pass_steps(folder / "part1.txt", Timeline().first)
     errors = measure.transition_errors(steps)
     found = measure.trim_words(errors)
     measure.write_hex(folder / "trim_words.hex", found)
     (folder / "trim_words.json").write_text(json.dumps(
-        {"offset_ns": offset * 1e9, "errors_lsb": errors.tolist(), "words": found.tolist()}))
+        {"steps_v": steps.tolist(), "errors_lsb": errors.tolist(), "words": found.tolist()}))
+
+
+def read_words(folder):
+    """Words that the stopped run wrote, checked against their hex file."""
+    folder = pathlib.Path(folder)
+    try:
+        found = json.loads((folder / "trim_words.json").read_text())["words"]
+        written = [int(line, 16) for line in (folder / "trim_words.hex").read_text().split()]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise bench.BenchError(f"the words were not computed while ngspice was stopped: {error}") from error
+    if len(found) != 31 or found != written or any(not 0 <= word <= 63 for word in found):
+        raise bench.BenchError("the word files disagree or do not hold 31 six-bit words")
+    return found
 
 
 # WHOLE RUN
 
+def standalone_corner(seed):
+    corner = bench.standalone("tt", seed, bench.ROOT / "build" / "trim" / f"seed{seed}")
+    cells = pathlib.Path(corner.netlist)
+    if ".subckt fbsw " not in cells.read_text().lower():
+        leaf = bench.ROOT / "build" / "netlist" / "fbsw.spice"
+        if not leaf.is_file():
+            raise bench.BenchError(f"{leaf} is missing: run make netlist")
+        cells.write_text(cells.read_text() + "\n" + leaf.read_text())
+    return corner
+
+
 def run(corner, out=None):
-    codes, first, stop, recheck = timeline()
-    total = bench.RESET_PERIODS + len(codes) + 1
-    # mid-way through a high clock phase, so the shell reads the file at the next falling edge
-    pause = bench.edge_time(bench.RESET_PERIODS + stop) - 20e-9
+    plan = Timeline()
+    total = bench.RESET_PERIODS + len(plan.codes) + 1
+    # early in a low clock phase, so the shell reads the file at the next falling edge
+    pause = bench.edge_time(bench.RESET_PERIODS + plan.stop) - 20e-9
     for stale in ("trim_words.hex", "trim_words.json", "part1.txt", "out.txt"):
         (corner.folder / stale).unlink(missing_ok=True)
     control = ("save v(outp) v(outn)\n"
@@ -103,22 +160,23 @@ def run(corner, out=None):
                f"shell {sys.executable} {bench.ROOT / 'benches' / 'trim.py'} words {corner.folder}\n"
                "delete all\nresume\n"
                "wrdata out.txt v(outp) v(outn)\nquit\n")
-    deck = bench.macro_deck(corner, "production trim and recheck", codes, total, control=control, image=IMAGE)
+    deck = bench.macro_deck(corner, "production trim and recheck", plan.codes, total, control=control,
+                            image=IMAGE, trim_mode=plan.mode)
     bench.run_deck(corner, "trim", deck)
-    if not (corner.folder / "trim_words.json").is_file():
-        raise bench.BenchError("the words were not computed while ngspice was stopped")
-    found = json.loads((corner.folder / "trim_words.json").read_text())
+    found = read_words(corner.folder)
 
     time, output = differential(corner.folder / "out.txt")
-    before = measure.transition_dnl(integrated_steps(time, output, step_edges(first)))
-    after = measure.transition_dnl(integrated_steps(time, output, step_edges(recheck)))
+    before = measure.transition_dnl(held_steps(time, output, step_edges(plan.first), null_edges(plan.first)))
+    check = measure.transition_dnl(integrated_steps(time, output, step_edges(plan.check)))
+    after = measure.transition_dnl(held_steps(time, output, step_edges(plan.recheck), null_edges(plan.recheck)))
     if out:
         shutil.copy(corner.folder / "trim_words.hex", out)
 
-    print(f"words_min = {min(found['words'])}")
-    print(f"words_max = {max(found['words'])}")
-    print(f"saturated = {sum(word in (0, 63) for word in found['words'])}")
+    print(f"words_min = {min(found)}")
+    print(f"words_max = {max(found)}")
+    print(f"saturated = {sum(word in (0, 63) for word in found)}")
     print(f"raw_dnl_lsb = {abs(measure.worst(before)):.4f}")
+    print(f"integral_dnl_lsb = {abs(measure.worst(check)):.4f}")
     print(f"msb_dnl_lsb = {abs(measure.worst(after)):.4f}")
     bench.print_cpu()
 
@@ -133,10 +191,7 @@ def main():
     if args.action == "words":
         words(args.folder)
         return
-    if args.seed is not None:
-        corner = bench.standalone("tt", args.seed, bench.ROOT / "build" / "trim" / f"seed{args.seed}")
-    else:
-        corner = bench.Corner()
+    corner = standalone_corner(args.seed) if args.seed is not None else bench.Corner()
     run(corner, args.out)
 
 

@@ -3,13 +3,16 @@ module hebsplit_ctrl (
   input  logic        CLK,
   input  logic        RST_N,
   input  logic        PARK,
+  input  logic        TRIM_MODE,
   input  logic [9:0]  CODE,
   input  logic        TRIM_WE,
   input  logic [4:0]  TRIM_ADDR,
   input  logic [5:0]  TRIM_DATA,
   output logic [41:0] UP,       // 30:0 MSB units, 35:31 LSB bits, 41:36 trim bits
   output logic [41:0] DN,
-  output logic        LSB_RST
+  output logic        LSB_RST,
+  output logic        RF_OFF,   // opens Rf's switch
+  output logic        CF_RST    // closes Cf's reset switch
 );
 
   localparam logic [5:0] TRIM_MID = 6'd32;
@@ -60,14 +63,24 @@ module hebsplit_ctrl (
       UP      <= '0;
       DN      <= '0;
       LSB_RST <= 1'b1;
+      RF_OFF  <= 1'b0;
     end else if (PARK) begin
       UP      <= '0;
       DN      <= '0;
       LSB_RST <= 1'b1;
+      RF_OFF  <= TRIM_MODE;
     end else begin
       UP      <= plate;
       DN      <= ~plate;
       LSB_RST <= 1'b0;
+      RF_OFF  <= TRIM_MODE;
     end
+
+  // CF RESET
+  // CF_RST is CLK low gated by the registered mode. RF_OFF only changes a clock-to-output
+  // delay after the rising edge, while CLK is high and the gate is closed, so CF_RST never
+  // glitches. It releases Cf through one gate at the rising edge, ahead of the plates, which
+  // wait for the register.
+  assign CF_RST = RF_OFF & ~CLK;
 
 endmodule

@@ -1,31 +1,32 @@
-.subckt logic CLK RST_N PARK CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 TRIM_WE TRIM_ADDR4
+.subckt logic CLK RST_N PARK TRIM_MODE CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 TRIM_WE TRIM_ADDR4
 + TRIM_ADDR3 TRIM_ADDR2 TRIM_ADDR1 TRIM_ADDR0 TRIM_DATA5 TRIM_DATA4 TRIM_DATA3 TRIM_DATA2 TRIM_DATA1
 + TRIM_DATA0 UP0 UP1 UP2 UP3 UP4 UP5 UP6 UP7 UP8 UP9 UP10 UP11 UP12 UP13 UP14 UP15 UP16 UP17 UP18 UP19 UP20
 + UP21 UP22 UP23 UP24 UP25 UP26 UP27 UP28 UP29 UP30 UP31 UP32 UP33 UP34 UP35 UP36 UP37 UP38 UP39 UP40 UP41 DN0
 + DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 DN15 DN16 DN17 DN18 DN19 DN20 DN21 DN22 DN23
-+ DN24 DN25 DN26 DN27 DN28 DN29 DN30 DN31 DN32 DN33 DN34 DN35 DN36 DN37 DN38 DN39 DN40 DN41 LSB_RST VDD VSS
++ DN24 DN25 DN26 DN27 DN28 DN29 DN30 DN31 DN32 DN33 DN34 DN35 DN36 DN37 DN38 DN39 DN40 DN41 LSB_RST RF_OFF CF_RST VDD VSS
 
 * CLOCK INPUT
 xclk CLK VSS VSS VDD VDD clk_buf sky130_fd_sc_hd__clkbuf_2 ; squares the 200 ps bench edge before the bridge
 cclk clk_buf VSS 5f ; wire estimate
 
 * BRIDGES AND REGISTER STAGE
-ain [ clk_buf RST_N PARK CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 TRIM_WE TRIM_ADDR4
+ain [ clk_buf RST_N PARK TRIM_MODE CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 TRIM_WE TRIM_ADDR4
 + TRIM_ADDR3 TRIM_ADDR2 TRIM_ADDR1 TRIM_ADDR0 TRIM_DATA5 TRIM_DATA4 TRIM_DATA3 TRIM_DATA2 TRIM_DATA1
 + TRIM_DATA0
-+ ] [ d_clk d_rst_n d_park d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
++ ] [ d_clk d_rst_n d_park d_trim_mode d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 + d_trim_we d_trim_addr4 d_trim_addr3 d_trim_addr2 d_trim_addr1 d_trim_addr0 d_trim_data5 d_trim_data4
 + d_trim_data3 d_trim_data2 d_trim_data1 d_trim_data0
 + ] in_bridge
 .model in_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
-actrl [ d_clk d_rst_n d_park d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
+actrl [ d_clk d_rst_n d_park d_trim_mode d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 + d_trim_we d_trim_addr4 d_trim_addr3 d_trim_addr2 d_trim_addr1 d_trim_addr0 d_trim_data5 d_trim_data4
 + d_trim_data3 d_trim_data2 d_trim_data1 d_trim_data0
 + ] [ q_up30 q_up29 q_up28 q_up27 q_up26 q_up25 q_up24 q_up23 q_up22 q_up21 q_up20 q_up19 q_up18 q_up17 q_up16
 + q_up15 q_up14 q_up13 q_up12 q_up11 q_up10 q_up9 q_up8 q_up7 q_up6 q_up5 q_up4 q_up3 q_up2 q_up1 q_up0 q_dn30
 + q_dn29 q_dn28 q_dn27 q_dn26 q_dn25 q_dn24 q_dn23 q_dn22 q_dn21 q_dn20 q_dn19 q_dn18 q_dn17 q_dn16 q_dn15
-+ q_dn14 q_dn13 q_dn12 q_dn11 q_dn10 q_dn9 q_dn8 q_dn7 q_dn6 q_dn5 q_dn4 q_dn3 q_dn2 q_dn1 q_dn0 q_lsb_rst
++ q_dn14 q_dn13 q_dn12 q_dn11 q_dn10 q_dn9 q_dn8 q_dn7 q_dn6 q_dn5 q_dn4 q_dn3 q_dn2 q_dn1 q_dn0 q_rf_off
++ q_cf_rst q_lsb_rst
 + q_dn41 q_dn40 q_dn39 q_dn38 q_dn37 q_dn36 q_dn35 q_dn34 q_dn33 q_dn32 q_dn31 q_up41 q_up40 q_up39 q_up38
 + q_up37 q_up36 q_up35 q_up34 q_up33 q_up32 q_up31
 + ] hebsplit_ctrl
@@ -38,13 +39,13 @@ aout [ q_up0 q_up1 q_up2 q_up3 q_up4 q_up5 q_up6 q_up7 q_up8 q_up9 q_up10 q_up11
 + q_up31 q_up32 q_up33 q_up34 q_up35 q_up36 q_up37 q_up38 q_up39 q_up40 q_up41 q_dn0 q_dn1 q_dn2 q_dn3 q_dn4
 + q_dn5 q_dn6 q_dn7 q_dn8 q_dn9 q_dn10 q_dn11 q_dn12 q_dn13 q_dn14 q_dn15 q_dn16 q_dn17 q_dn18 q_dn19 q_dn20
 + q_dn21 q_dn22 q_dn23 q_dn24 q_dn25 q_dn26 q_dn27 q_dn28 q_dn29 q_dn30 q_dn31 q_dn32 q_dn33 q_dn34 q_dn35
-+ q_dn36 q_dn37 q_dn38 q_dn39 q_dn40 q_dn41 q_lsb_rst
++ q_dn36 q_dn37 q_dn38 q_dn39 q_dn40 q_dn41 q_lsb_rst q_rf_off q_cf_rst
 + ] [ a_up0 a_up1 a_up2 a_up3 a_up4 a_up5 a_up6 a_up7 a_up8 a_up9 a_up10 a_up11 a_up12 a_up13 a_up14 a_up15
 + a_up16 a_up17 a_up18 a_up19 a_up20 a_up21 a_up22 a_up23 a_up24 a_up25 a_up26 a_up27 a_up28 a_up29 a_up30
 + a_up31 a_up32 a_up33 a_up34 a_up35 a_up36 a_up37 a_up38 a_up39 a_up40 a_up41 a_dn0 a_dn1 a_dn2 a_dn3 a_dn4
 + a_dn5 a_dn6 a_dn7 a_dn8 a_dn9 a_dn10 a_dn11 a_dn12 a_dn13 a_dn14 a_dn15 a_dn16 a_dn17 a_dn18 a_dn19 a_dn20
 + a_dn21 a_dn22 a_dn23 a_dn24 a_dn25 a_dn26 a_dn27 a_dn28 a_dn29 a_dn30 a_dn31 a_dn32 a_dn33 a_dn34 a_dn35
-+ a_dn36 a_dn37 a_dn38 a_dn39 a_dn40 a_dn41 a_lsb_rst
++ a_dn36 a_dn37 a_dn38 a_dn39 a_dn40 a_dn41 a_lsb_rst a_rf_off a_cf_rst
 + ] out_bridge
 .model out_bridge dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
@@ -138,4 +139,11 @@ xdn40 a_dn40 VSS VSS VDD VDD DN40 sky130_fd_sc_hd__buf_2 ; trim bit 4, S = 2
 xdn41 a_dn41 VSS VSS VDD VDD DN41 sky130_fd_sc_hd__buf_2 ; trim bit 5, S = 4
 
 xlsb_rst a_lsb_rst VSS VSS VDD VDD LSB_RST sky130_fd_sc_hd__buf_1 ; gates of the lsbrst switches
+
+* TRIM MODE
+* RF_OFF is static within a mode and meets about 2.6 pF of switch gate, so its edges are slow.
+xrf_off a_rf_off VSS VSS VDD VDD RF_OFF sky130_fd_sc_hd__buf_2 ; both Rf switches
+crf_off RF_OFF VSS 20f ; wire estimate to the TIA
+xcf_rst a_cf_rst VSS VSS VDD VDD CF_RST sky130_fd_sc_hd__buf_1 ; two 8 um gates and their inverters
+ccf_rst CF_RST VSS 20f ; wire estimate to the TIA
 .ends logic
