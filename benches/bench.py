@@ -62,7 +62,7 @@ def standalone(corner, seed, folder):
                       f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {section}\n"
                       f".option seed={seed}\n.temp {temp}\n.param vdd={vdd}\n.option reltol=1e-4\n")
     netlist = folder / "cells.spice"
-    leaves = ["ota", "cmfb", "refsw3", "cdac_array", "lsbrst"]
+    leaves = ["ota", "cmfb", "refsw3", "cdac_array", "lsbrst", "fbsw"]
     text = []
     for leaf in leaves:
         path = ROOT / "build" / "netlist" / f"{leaf}.spice"

@@ -5,8 +5,9 @@ Common-mode loop gain of the TIA
 Vdd vdd 0 {vdd}
 
 * FEEDBACK NETWORK, MIXER AND ARRAY PER SIDE
-.subckt side sum out vcm
-XRF sum out 0 sky130_fd_pr__res_high_po W=2 L=14.15 mult=1 m=1
+.subckt side sum out vcm vdd
+XRF rfend out 0 sky130_fd_pr__res_high_po W=2 L=14.15 mult=1 m=1
+XSW sum rfend out 0 0 vdd 0 fbsw  ; trim-mode switches, in normal mode
 XCF sum out sky130_fd_pr__cap_mim_m3_1 W=24.35 L=24.35 MF=1 m=1
 Rmix sum vcm 5k
 Cmix sum vcm 0.5p
@@ -20,8 +21,8 @@ Vref ref 0 0.9
 Rref ref vcm 20
 XOTA gp gn op on cmc vbn vdd 0 ota
 XCMFB np nn vcm cmc vbn vdd 0 cmfb
-XSP gn np vcm side
-XSN gp nn vcm side
+XSP gn np vcm vdd side
+XSN gp nn vcm vdd side
 RLP np vcm {rload}
 RLN nn vcm {rload}
 CLP np 0 {cload}

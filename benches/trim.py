@@ -136,14 +136,7 @@ def read_words(folder):
 # WHOLE RUN
 
 def standalone_corner(seed):
-    corner = bench.standalone("tt", seed, bench.ROOT / "build" / "trim" / f"seed{seed}")
-    cells = pathlib.Path(corner.netlist)
-    if ".subckt fbsw " not in cells.read_text().lower():
-        leaf = bench.ROOT / "build" / "netlist" / "fbsw.spice"
-        if not leaf.is_file():
-            raise bench.BenchError(f"{leaf} is missing: run make netlist")
-        cells.write_text(cells.read_text() + "\n" + leaf.read_text())
-    return corner
+    return bench.standalone("tt", seed, bench.ROOT / "build" / "trim" / f"seed{seed}")
 
 
 def run(corner, out=None):
