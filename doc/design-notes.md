@@ -146,48 +146,50 @@ is named. All figures here are from the schematic.
 
 ## Production trim
 
-- msb_dnl, attempt 1 (trim bench at tt, three mismatch seeds, inside the CI run): the sampled
-  transition steps read +40 LSB at level 1 falling in a straight line to -41 LSB at level 31,
-  every word saturated at 0, and the row is missed. Each MSB transition is the difference of a
-  +32 LSB unit and a -31 LSB bank step. The unit's plates close through the legs that switch
-  one way and the bank's through the other, and the block run measures d_up 1.01 ns against
-  d_down 1.15 ns at tt. The transition's response is therefore a bipolar pulse of about +14 and
-  -37 mV around 1 to 2 ns, and its shape changes sign across mid-scale, where as many plates
-  sit on VREFP as on VREFN behind their 20 Ohm. The sampling time (2.12 ns, the peak of the first
-  bank step) lies on its steep side. Next: equal turn-on delays for the two legs, so that
-  d_up = d_down, and local decoupling of VREFP and VREFN inside the macro, then the 100 ps
-  skew case of review R7.
+- msb_dnl, attempt 1 (trim bench at tt, three mismatch seeds, inside the CI run of the first
+  cut): the sampled transition steps read +40 LSB at level 1 falling in a straight line to
+  -41 LSB at level 31, every word saturated at 0, and the row was missed. We first put this down
+  to a 0.14 ns skew between the two legs. Short runs traced it instead to the LSB bank's floating
+  top node: its step draws about 15 times a unit's charge from VREFP and VREFN, bounces them
+  65 mV through their 20 Ohm and couples (2k - 31) C of plates into the top plate, and with
+  1 mOhm references the ramp goes away. No fixed-time sample of the decaying output is free of
+  it.
+- msb_dnl, attempt 2: a trim mode. The new leaf fbsw switches Rf out at its summing-node end
+  and resets Cf while CLK is low, so each step's charge is held on Cf and sampled 20 ns after
+  the edge, less the level before the edge and less the mean of two null steps at code 31 (the
+  reset switch's kick and the offset drift, 3.3 to 5.3 mV, alike within 0.02 mV in the trim
+  pass and the recheck). The logic gets TRIM_MODE, and CF_RST = RF_OFF and not CLK, which
+  cannot glitch because RF_OFF only changes while CLK is high. On three mismatch seeds at tt,
+  before the amplifier and switch changes of this round, msb_dnl read 0.125, 0.156 and 0.155
+  LSB with words from 28 to 34 and none saturated (`signoff sim ... trim --corner tt`). After
+  trim the DNL is mostly the rounding of the words to 1/8 LSB.
+- The Rf switch must stay within 2% of Rf at ss, -40 C, where 10 um of lvt passing 0.9 V gives
+  6.3 kOhm (NMOS) and 2.4 kOhm (PMOS). About 640 um of gate got there, and its 2 pF on the
+  summing node slowed settle at ss to 45.25 ns. With the conduction moved to the PMOS (480 um
+  PMOS, 20 um NMOS) settle read 43.6 ns at ss on the first amplifier, and R_on is 50 Ohm at
+  ss, 28 Ohm at tt and 22 Ohm at ff. The loop's margin fell by 5 to 7 deg with the switch in
+  the network (58.9, 63.6 and 54.6 deg at tt, ss and ff, loop bench).
+- Open: without mismatch the words come out from 29 to 32 rather than 32 +- 1, and 100 ps added
+  to the LSB-bank drivers moves words by up to 2 codes (scratch runs at tt on the first
+  amplifier, stopped once the words existed, so without their recheck). Short decks put the
+  level ramp of 0.064 LSB between transitions 1 and 31 on the reference bounce again: with 1 mOhm
+  references it is -0.003 LSB. In trim mode the bounce's glitch on the summing node loses
+  charge into the mixer's 5 kOhm (0.78 mV ns, which is 0.062 LSB). The mixer is there in normal
+  operation too, so the words correct a real loss. The cure is outside the trim: local
+  decoupling of VREFP and VREFN, or a bank whose top node does not float.
+- The normal-mode integral of each step, kept as a cross-check, reads 0.1 to 0.3 LSB more DNL
+  than the held samples, rising over the levels. It was not looked into.
 
 ## Cancellation
 
-- cancel_typ and cancel, attempt 1 (cancel bench in the CI run): 41.5 dB at tt, 39.0 dB at ss
-  and 43.0 dB at ff, against 46 dB at tt and 40 dB at every corner. At tt the residual is the
-  replica falling 0.83% short of the tone in gain, with only -0.09 deg of phase error, read
-  from the replica run's bin against the tone-alone phasor. The same reading gives 1.12% and
-  -0.07 deg at ss, 0.69% and -0.09 deg at ff. The phase, which the review feared
-  most, is in budget, so the delay d from the block run serves. The gain gap lies between the
-  charge that the block run measures into a held virtual ground (0.9 V) and what reaches the
-  TIA's feedback network, or in the .ac reference for the tone alone. The TIA's input common
-  mode sits at 0.92 V at tt, and the gap grows at ss. Next: a transient of the tone alone beside
-  the .ac reference, and the block run with its held node at the TIA's own input common mode.
-
-## Run time
-
-- CI took 74 minutes on 8 cores against the 30-minute aim, set by nine transients of about 40
-  CPU minutes. A profile of the cancel transient (ngspice's rusage, now written into every run's
-  log) gave 93 accepted time points in an idle period and about 257 in an active one, most of
-  them after the breakpoints of the 200 ps bench edges, the bridges' 100 ps ramps and the plate
-  switching, where ngspice restarts at a tenth of the step and first order. Loading the 1800
-  BSIM4 devices is about 71% of the time, at 3.4 to 4.4 Newton iterations a point, and each
-  deck spends 45 to 55 s on expansion and parsing. The maximum step never limits.
-- Settings tried on the block run and a short macro run, each against the current ones: gear
-  with maxord 2 (33% more steps, LSB charges +11%, MSB/LSB ratio to -5.4%), trtol 2 for the
-  XSPICE devices (15% fewer steps, charges moved up to 1.7%), trtol 0.5 (time step too small).
-  None passed, so trap with trtol 1, KLU and bypass stay. A tighter reltol of 2e-5 moved the
-  LSB bits' block-run charges by up to 0.8%, so the block run's LSB charges are good to about
-  that; the compression run's fitted LSB-side ratio absorbs it for the model.
-- The warm-up was 16 periods. A window slid one period at a time over 147-period runs moved
-  the tone bin by -95 dB of the tone when it started 3 periods after reset and by under -110 dB
-  from 4 on, at tt for the cancel codes and at tt and ss for the replica alone. The warm-up is
-  now 4 periods, which took 8% off the cancel and model_match transients.
-- Open: each long transient still takes about 22 CPU minutes at tt under CI load, against 20.
+- cancel_typ and cancel, attempt 1 (cancel bench in the CI run of the first cut): 41.5 dB at
+  tt, 39.0 dB at ss and 43.0 dB at ff. The replica fell 0.83% short of the tone in gain at tt,
+  with -0.09 deg of phase error, and the review traced 0.72% of that to the first stage's
+  compression of large steps (Charge linearity).
+- cancel_typ and cancel, attempt 2, with 3 ns plate edges, the degenerated pair and the model's
+  compression and LSB-side ratio: 53.8 dB at tt, 69.5 dB at ss and 53.6 dB at ff (cancel bench,
+  `signoff sim ... cancel --corner tt,ss,ff`, before the trim-mode switches went in). The same
+  window 2 ns later reads within 0.01 dB. model_match gave 0.23%, 0.03% and 0.21% of gain
+  error and under 0.01 deg of phase error, and 0.87, 1.28 and 0.71 deg with the delay d
+  forced to 0. A first run with the new edges but the first amplifier already gave 57.0 dB at
+  tt (its .ac reference was rerun by hand after the TIA level changed under the run).
