@@ -20,13 +20,14 @@ def feedback_network(corner):
             "xrf rfend out 0 sky130_fd_pr__res_high_po W=2 L=14.15 mult=1 m=1\n"
             "xswitch sum rfend out 0 0 vpwr 0 fbsw\n"
             "vc b 0 dc 0 ac 1\nxcf b 0 sky130_fd_pr__cap_mim_m3_1 W=24.35 L=24.35 MF=1 m=1\n"
-            ".control\nset num_threads=1\nop\nprint 0.01/i(vsum)\n"
-            "ac lin 1 1meg 1meg\nprint imag(i(vc))/(2*pi*1e6)\nquit\n.endc\n.end\n")
+            ".control\nset num_threads=1\nop\nlet network_rf = 0.01/i(vsum)\nprint network_rf\n"
+            "ac lin 1 1meg 1meg\nlet network_cf = imag(i(vc))/(2*pi*1e6)\nprint network_cf\n"
+            "quit\n.endc\n.end\n")
     log = bench.run_deck(corner, "network", deck)
-    values = re.findall(r"^\S+\s*=\s*(\S+)", log, re.M)
-    if len(values) < 2:
+    values = dict(re.findall(r"^(network_rf|network_cf)\s*=\s*(\S+)", log, re.M))
+    if set(values) != {"network_rf", "network_cf"}:
         raise bench.BenchError("the feedback devices printed no values")
-    return float(values[-2]), abs(float(values[-1]))
+    return float(values["network_rf"]), abs(float(values["network_cf"]))
 
 
 def ideal_response(time, current, rf, cf):
