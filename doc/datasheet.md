@@ -18,6 +18,7 @@ All figures are from the schematic at the corner named, from the runs listed in 
 | PARK | in | digital, VDD | parks the array on the next rising edge while high |
 | CODE[9:0] | in | digital, VDD | offset-binary code, 32 x level + lsb |
 | TRIM_WE, TRIM_ADDR[4:0], TRIM_DATA[5:0] | in | digital, VDD | trim-word write port, one word a clock; address k holds level k (1 to 31), address 0 is ignored |
+| TRIM_MODE | in | digital, VDD | trim mode, registered on the rising edge: Rf switched out, Cf reset while CLK is low |
 | INP, INN | inout | analog | TIA summing nodes, the mixer's differential output current |
 | OUTP, OUTN | out | analog | TIA outputs; current into INP lowers OUTP |
 | VREFP, VCM, VREFN | in | analog | references 1.25 V, 0.9 V and 0.55 V |
@@ -41,8 +42,9 @@ of the P side on VREFP and the rest on VREFN (the N side is the mirror image), a
 do the same for the LSB bank. The trim DAC gets word[k] at level k and 32 at level 0. Every plate
 launches from one register stage, and the charge reaches the summing node a delay d later.
 
-One LSB is C/32 x 0.7 V, about 1.4 fC per side. The TIA's Rf x Cf is 3 ns at tt, so each code
-step settles well within one clock period.
+One LSB is C/32 x 0.7 V, about 1.4 fC per side. The plate switches close with an edge of about
+3 ns, so a step's charge reaches the summing node slowly enough for the loop to follow it. The
+TIA's Rf x Cf is 3 ns at tt, so each code step settles well within one clock period.
 
 ## Park and reset
 
@@ -52,21 +54,28 @@ LSBN near VCM in continuous reception.
 
 ## Production trim
 
-The trim runs on the tester with the macro in its application circuit and no mixer signal.
+The trim runs on the tester with the macro in its application circuit and no mixer signal. It
+uses the trim mode, in which the switch in series with Rf (at its summing-node end) is open and a
+switch across Cf resets it while CLK is low. Each code step's charge is then held on Cf from the
+rising edge on, and the reference bounce of the step has died out long before the sample.
 
-1. Hold every trim word at 32 (the reset value).
-2. Apply the codes 31, 32, 63, 64 and so on up to 991, 992, one a clock period.
-3. Sample the differential output at the peak of each step's response, a fixed time after the
-   clock edge (the peak of the first 31-LSB step). Take each sample less the output just before
-   the edge.
+1. Hold every trim word at 32 (the reset value) and raise TRIM_MODE.
+2. Apply code 31 for two periods, then the codes 31, 32, 63, 64 and so on up to 991, 992, one a
+   clock period. Every step starts from a reset Cf.
+3. Sample the differential output 20 ns after each rising edge, less the output 1 ns before that
+   edge (while Cf is still in reset). Take off the mean of the two null steps at code 31, which
+   carry the reset switch's charge and the offset.
 4. The steps 32 to 63, 64 to 95 and so on are the LSB bank's 31 LSB. Their mean over 31 is the
    mean LSB. The steps 31 to 32, 63 to 64 and so on are the 31 MSB transitions. Divide each by the
    mean LSB and subtract 1 to get e_k, the error of transition k in LSB.
 5. Take out the mean of the e_k, and accumulate: word[k] = 32 - round(8 x the sum over i <= k of
    (e_i - mean)), saturating at 0 and 63.
 6. Write the 31 words through the trim port.
-7. Recheck by running the same sequence with the words applied and taking each step as the
-   integral of the output over its period, so that driver skew is not read as DNL.
+7. Recheck by running the same sequence in trim mode with the words applied. The worst |DNL| of
+   the 31 transitions is the figure held to 0.5 LSB.
+
+Between the two trim-mode passes the bench runs the sequence once in normal mode and integrates
+each step's output as a cross-check, while the words are written.
 
 `make trim SEED=7` runs this procedure on mismatch instance 7 in one ngspice run and writes the
 31 words to trim_seed7.hex, one hexadecimal word a line, level 1 first.
