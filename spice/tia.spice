@@ -13,7 +13,7 @@ XCFP INP OUTP sky130_fd_pr__cap_mim_m3_1 W=24.35 L=24.35 MF=1 m=1 ; 1.2 pF, Rf x
 XCFN INN OUTN sky130_fd_pr__cap_mim_m3_1 W=24.35 L=24.35 MF=1 m=1 ; 1.2 pF, Rf x Cf 3 ns at tt
 
 * TRIM MODE SWITCHES
-* Rf's switch conducts in normal mode and adds 28 Ohm at tt, 50 Ohm at ss, to each Rf.
+* Rf's switch conducts in normal mode and adds about 55 Ohm at tt, 100 Ohm at ss, to each Rf.
 XSWP INP RFENDP OUTP RF_OFF CF_RST VDD VSS fbsw
 XSWN INN RFENDN OUTN RF_OFF CF_RST VDD VSS fbsw
 

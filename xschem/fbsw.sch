@@ -8,7 +8,7 @@ T {RF SWITCH} 0 -420 0 0 0.4 0.4 {}
 T {CF RESET} 400 -420 0 0 0.4 0.4 {}
 T {GATE INVERTERS} 800 -420 0 0 0.4 0.4 {}
 T {Rf is switched at its summing-node end, where the gate sees almost no swing, so R_on stays flat and adds
-about 1 to 2% to Rf in normal mode. The reset gate is off in normal mode and loads the summing node with its junctions.} 0 150 0 0 0.25 0.25 {}
+about 2 to 4% to Rf in normal mode. The reset gate is off in normal mode and loads the summing node with its junctions.} 0 150 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=SUM}
 C {iopin.sym} -300 -370 0 0 {name=p2 lab=RFEND}
 C {iopin.sym} -300 -340 0 0 {name=p3 lab=OUT}
@@ -16,13 +16,13 @@ C {ipin.sym} -300 -310 0 0 {name=p4 lab=RF_OFF}
 C {ipin.sym} -300 -280 0 0 {name=p5 lab=CF_RST}
 C {iopin.sym} -300 -250 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -300 -220 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -330 0 0 {name=MP1 L=0.35 W=480 model=pfet_01v8_lvt nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-T {with MN1 about 50 Ohm at ss, -40 C, 1.62 V (2% of Rf), PMOS carries most of it at VCM} 40 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -330 0 0 {name=MP1 L=0.35 W=240 model=pfet_01v8_lvt nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+T {with MN1 about 100 Ohm at ss, -40 C, 1.62 V (3.6% of Rf): half the size that 2% needs, whose gate area cost 8 ns of settling at ss} 40 -370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -360 0 1 {name=l1 lab=SUM}
 C {lab_pin.sym} -20 -330 0 0 {name=l2 lab=RF_OFF}
 C {lab_pin.sym} 20 -300 0 1 {name=l3 lab=RFEND}
 C {lab_pin.sym} 20 -330 0 1 {name=l4 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -180 0 0 {name=MN1 L=0.35 W=20 model=nfet_01v8_lvt nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -180 0 0 {name=MN1 L=0.35 W=10 model=nfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 T {small, passes little at VCM, helps at ff} 40 -220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -210 0 1 {name=l5 lab=SUM}
 C {lab_pin.sym} -20 -180 0 0 {name=l6 lab=rf_on}

@@ -9,8 +9,8 @@ T {VREFN LEG} 0 -120 0 0 0.4 0.4 {}
 T {PARK LEG} 0 180 0 0 0.4 0.4 {}
 T {Each leg turns off through a strong device and on through a weak one, so the leg that is
 leaving opens before the one that is arriving closes. The N-side cell takes UP and DN swapped.} 0 460 0 0 0.25 0.25 {}
-T {Widths scale with S, the plate in units of C. The drivers clamp at 0.42 um below S = 1; the two legs
-lengthen instead, so their R x C holds down to the trim bits.} 0 520 0 0 0.25 0.25 {}
+T {Widths scale with S, the plate in units of C, the legs as S fingers of one width. The drivers clamp
+at 0.42 um below S = 1; the VREFN leg lengthens instead, so its R x C holds down to the trim bits.} 0 520 0 0 0.25 0.25 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=UP}
 C {ipin.sym} -300 -270 0 0 {name=p2 lab=DN}
 C {iopin.sym} -300 -220 0 0 {name=p3 lab=VREFP}
@@ -32,8 +32,8 @@ C {lab_pin.sym} 20 -260 0 1 {name=l5 lab=gp}
 C {lab_pin.sym} -20 -230 0 0 {name=l6 lab=UP}
 C {lab_pin.sym} 20 -200 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -230 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -330 0 0 {name=MPL L="'0.7*max(1,0.42/S)'" W="'max(0.42,S)'" model=pfet_01v8_lvt nf="'max(1,int(S))'" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-T {about 20 kOhm at S = 1: a 3 ns plate edge, which keeps the summing node's excursion small} 340 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -330 0 0 {name=MPL L=0.35 W="'max(0.42,5*S)'" model=pfet_01v8_lvt nf="'max(1,int(S))'" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+T {1.45 kOhm at S = 1 passing 1.25 V, R x C near 95 ps} 340 -370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -360 0 1 {name=l9 lab=VREFP}
 C {lab_pin.sym} 280 -330 0 0 {name=l10 lab=gp}
 C {lab_pin.sym} 320 -300 0 1 {name=l11 lab=BP}
@@ -62,8 +62,8 @@ C {lab_pin.sym} 320 40 0 1 {name=l25 lab=gn}
 C {lab_pin.sym} 280 70 0 0 {name=l26 lab=dnb}
 C {lab_pin.sym} 320 100 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 320 70 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 70 0 0 {name=MNL L="'1.8*max(1,0.5/S)'" W="'max(0.42,0.84*S)'" model=nfet_01v8_lvt nf="'max(1,int(S))'" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-T {long L: the same 3 ns edge as the VREFP leg} 640 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 70 0 0 {name=MNL L="'0.15*max(1,0.35/S)'" W="'max(0.42,1.2*S)'" model=nfet_01v8_lvt nf="'max(1,int(S))'" mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+T {1.2 kOhm at S = 1 passing 0.55 V} 640 30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 40 0 1 {name=l29 lab=BP}
 C {lab_pin.sym} 580 70 0 0 {name=l30 lab=gn}
 C {lab_pin.sym} 620 100 0 1 {name=l31 lab=VREFN}
