@@ -100,6 +100,14 @@ is named. All figures here are from the schematic.
   threshold. The legs themselves are now resistive, about 20 kOhm at S = 1 (R_on x C near 1 ns),
   which gives plate edges of 3.2 ns rising and 2.9 ns falling at tt, 3.8 and 3.9 ns at ss, 2.9
   and 2.5 ns at ff.
+- The 3 ns edges cost settling. With the trim-mode switch in the network, a 128-LSB step at ss
+  did not reach 0.1% of its ideal response inside the 50 ns window (it settled in 40.7 ns at
+  tt). Scratch runs of the settle decks at ss gave: 3 ns edges without the switch 39.9 ns, 3 ns
+  edges with a half-size switch 48.2 ns, 1.5 ns edges with it 45.7 ns, the first cut's fast
+  legs with the full switch 44.7 ns and with the half switch 39.7 ns. The degenerated input
+  pair (Amplifier) keeps the 128-LSB loss within its budget with fast edges (0.15% at tt and
+  0.26% at ss in the TIA-only scratch deck with 0.3 ns steps), so the legs went back to the
+  first cut's resistance, about 1.45 kOhm at S = 1, kept as fingers of one width.
 - Those legs, drawn first as one finger of W = S um, spread 15% in R_on x S between S = 1 and
   S = 16 at tt and 30% at ss. The narrow devices of the small cells carry the narrow-width
   shift. The legs are now S fingers of one width each, and the spread fell to 0.001% at tt,
@@ -163,12 +171,16 @@ is named. All figures here are from the schematic.
   before the amplifier and switch changes of this round, msb_dnl read 0.125, 0.156 and 0.155
   LSB with words from 28 to 34 and none saturated (`signoff sim ... trim --corner tt`). After
   trim the DNL is mostly the rounding of the words to 1/8 LSB.
-- The Rf switch must stay within 2% of Rf at ss, -40 C, where 10 um of lvt passing 0.9 V gives
+- The Rf switch was to stay within 2% of Rf at ss, -40 C, where 10 um of lvt passing 0.9 V gives
   6.3 kOhm (NMOS) and 2.4 kOhm (PMOS). About 640 um of gate got there, and its 2 pF on the
   summing node slowed settle at ss to 45.25 ns. With the conduction moved to the PMOS (480 um
   PMOS, 20 um NMOS) settle read 43.6 ns at ss on the first amplifier, and R_on is 50 Ohm at
   ss, 28 Ohm at tt and 22 Ohm at ff. The loop's margin fell by 5 to 7 deg with the switch in
-  the network (58.9, 63.6 and 54.6 deg at tt, ss and ff, loop bench).
+  the network (58.9, 63.6 and 54.6 deg at tt, ss and ff, loop bench), and with the 3 ns plate
+  edges a 128-LSB step at ss did not settle to 0.1% within the period. The switch is now half
+  that size (240 um PMOS, 10 um NMOS), about 100 Ohm or 3.6% of Rf at ss, in place of the plan's
+  2%. R_on adds to Rf in every run and scales the tone and the replica alike, and the settle
+  bench's ideal network carries it.
 - Open: without mismatch the words come out from 29 to 32 rather than 32 +- 1, and 100 ps added
   to the LSB-bank drivers moves words by up to 2 codes (scratch runs at tt on the first
   amplifier, stopped once the words existed, so without their recheck). Short decks put the
