@@ -118,9 +118,10 @@ tt unless stated, from the runs named in the README's table of results.
        area against a small step at tt, about twice that at ss, from a weakly inverted input pair
        and plate edges of 0.4 ns.
      - fatal
-     - Plate edges of about 3 ns from resistive switch legs (refsw3), and a degenerated input
-       pair with twice the tail current (ota). The model scales each step by (1 - k n^2), with k
-       and the LSB side's charge ratio fitted at the corner by the compression run.
+     - A degenerated input pair with twice the tail current (ota). Plate edges of 3 ns were
+       tried and dropped, because they cost 8 ns of settling at ss. The model scales each step
+       by (1 - k n^2), with k and the LSB side's charge ratio fitted at the corner by the
+       compression run.
      - linearity bench at every corner, rows charge_loss_typ, charge_loss and step_model of the
        project's own; cancel and model_match at every corner.
    * - C2
@@ -152,8 +153,8 @@ tt unless stated, from the runs named in the README's table of results.
      - Ideal control inputs, no plate-line wire estimate, trim switches off their R_on x C
        scaling, measurements without known-answer tests.
      - minor
-     - Plate lines carry 20 fF each. Switch legs are fingers of one width and lengthen below
-       S = 1. Known-answer tests of the block run's signs, the settling reference, the supply
+     - Plate lines carry 20 fF each. Switch legs are fingers of one width, and the VREFN leg
+       lengthens below S = 1. Known-answer tests of the block run's signs, the settling reference, the supply
        mean and the step windows.
      - refsw3 bench (row switch_match, R_on x C spread over S = 1 to 16 within 10%, trim bits
        printed); pytest.
@@ -162,7 +163,9 @@ tt unless stated, from the runs named in the README's table of results.
        reset would clip and drift.
      - serious
      - Trim mode: Rf switched out at its summing-node end, Cf reset while CLK is low, the output
-       sampled a fixed time after the edge less the reset level.
+       sampled 20 ns after the edge less the reset level and the mean null step. The Rf switch
+       is 3.6% of Rf at ss rather than 2%, because its gate area on the summing node cost
+       settling.
      - trim bench on three mismatch seeds; the nominal array trims to 32 +- 1.
    * - D3
      - Edges alone cannot cut the loss under 0.1% at ss without breaking settle, and a wider

@@ -42,9 +42,9 @@ of the P side on VREFP and the rest on VREFN (the N side is the mirror image), a
 do the same for the LSB bank. The trim DAC gets word[k] at level k and 32 at level 0. Every plate
 launches from one register stage, and the charge reaches the summing node a delay d later.
 
-One LSB is C/32 x 0.7 V, about 1.4 fC per side. The plate switches close with an edge of about
-3 ns, so a step's charge reaches the summing node slowly enough for the loop to follow it. The
-TIA's Rf x Cf is 3 ns at tt, so each code step settles well within one clock period.
+One LSB is C/32 x 0.7 V, about 1.4 fC per side. The TIA's Rf x Cf is 3 ns at tt, so each code
+step settles well within one clock period. The first stage compresses a large step slightly
+(about 0.1% at 128 LSB), and the model carries that as (1 - k n^2) with k measured at the corner.
 
 ## Park and reset
 
