@@ -97,9 +97,9 @@ is named. All figures here are from the schematic.
   loop can follow, and the excursion compresses large steps (see Charge linearity). Slowing the
   gate drive did not help: the weak turn-on devices at L = 4 um moved the edge from 0.39 to only
   0.68 ns and added 0.9 ns of delay, because the leg still closes abruptly once it passes its
-  threshold. The legs themselves are now resistive, about 20 kOhm at S = 1 (R_on x C near 1 ns),
-  which gives plate edges of 3.2 ns rising and 2.9 ns falling at tt, 3.8 and 3.9 ns at ss, 2.9
-  and 2.5 ns at ff.
+  threshold. The legs themselves were then made resistive, about 20 kOhm at S = 1 (R_on x C
+  near 1 ns), which gave plate edges of 3.2 ns rising and 2.9 ns falling at tt, 3.8 and 3.9 ns
+  at ss, 2.9 and 2.5 ns at ff.
 - The 3 ns edges cost settling. With the trim-mode switch in the network, a 128-LSB step at ss
   did not reach 0.1% of its ideal response inside the 50 ns window (it settled in 40.7 ns at
   tt). Scratch runs of the settle decks at ss gave: 3 ns edges without the switch 39.9 ns, 3 ns
@@ -130,6 +130,20 @@ is named. All figures here are from the schematic.
   16-LSB steps read 0.2% more gain than the 32-LSB unit steps, and 32 and 64 LSB read alike,
   so the fit leaves 0.16% against a 0.1% row. A 16-LSB step made of one MSB unit down and the
   bank up reads like the bank's own 16-LSB step, so the bank's charge ratio is not the cause.
+- With the degenerated pair the picture cleared up: the 16-LSB bank steps read 0.2% more gain
+  than unit steps, and the 16-LSB step of one unit down and the bank up 0.2% less, exactly as a
+  bank whose charge reaches the TIA 0.2% above its held-node figure would give. The fit now has
+  three terms, G (q_units + b q_bank)(1 - k n^2), and the model scales the LSB side's charges
+  by b. b came out at +0.2% at tt, -1.1% at ss and -0.2% at ff. A tighter reltol moves the
+  block run's LSB charges by up to 0.8% (Run time), so b takes up the block run's own error on
+  the bank as well.
+- Two measurement faults showed up on the way. At ss the loop's tail held 0.07% of a step
+  50 ns after its edge, so each code is now held two periods. And the level read 1 ns before
+  each edge carried a few uV of clock feedthrough into a 100 ns window, 0.1 to 0.4% of a small
+  step's area. Each step away from 512 is now paired with its return and the half difference
+  of their areas taken, which cancels the offset and the feedthrough. The fit then left 0.047%,
+  0.060% and 0.045% at tt, ss and ff, and the 128-LSB loss read 0.13%, 0.13% and 0.06%
+  (linearity bench, 3 ns edges).
 
 ## Logic and cosimulation
 
