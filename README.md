@@ -8,17 +8,18 @@ parameters come from short block runs at the die's corner, and a 6-bit trim DAC 
 thermometer level with a word found by the production trim.
 
 ```
- mixer          +------------- Rf 2.5 k (res_high_po) || Cf 1.2 p (MIM) -------------+
- I_tone || Zmix --> INP/INN (virtual ground)                                         v
-                +--[ota: folded cascode + CS, Miller, Rz, constant-gm bias]--> OUTP/OUTN --[cmfb]
+ mixer          +--[fbsw]-- Rf 2.5 k (res_high_po) || Cf 1.2 p (MIM), Cf reset in [fbsw] --+
+ I_tone || Zmix --> INP/INN (virtual ground)                                               v
+                +--[ota: degenerated folded cascode + CS, Miller, Rz, constant-gm bias]--> OUTP/OUTN --[cmfb]
  CLK, CODE[9:0] --> [hebsplit_ctrl] --UP/DN x42--> [refsw3 x42 per side] --> bottom plates
-                    trim words x31   (kit buffers)   VREFP 1.25 / VCM 0.9 / VREFN 0.55
+ TRIM_MODE          trim words x31   (kit buffers)   VREFP 1.25 / VCM 0.9 / VREFN 0.55
+                    RF_OFF, CF_RST --> [fbsw]
  cdac_array, per side: TOP <- 31 x C (MSB) ; TOP <- 2C bridge -> LSBN
                        LSBN <- 1,2,4,8,16 C (LSB bank) + 63 x C/8 (trim) + dummy ; lsbrst to VCM
 ```
 
-The blocks, one a file: xschem leaves `ota`, `cmfb`, `refsw3`, `cdac_array` and `lsbrst` in
-xschem/, hand-written SPICE above them in spice/ (`tia`, `cdac`, `logic`, `hebsplit`), the logic
+The blocks, one a file: xschem leaves `ota`, `cmfb`, `refsw3`, `cdac_array`, `lsbrst` and `fbsw`
+(the trim mode's switches around Rf and Cf) in xschem/, hand-written SPICE above them in spice/ (`tia`, `cdac`, `logic`, `hebsplit`), the logic
 in rtl/hebsplit_ctrl.sv, the real-number model in model/hebsplit_model.sv. The datasheet is
 doc/datasheet.md, the review of the plan doc/design_review.rst and the design notes
 doc/design-notes.md.
