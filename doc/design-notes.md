@@ -204,7 +204,9 @@ is named. All figures here are from the schematic.
   operation too, so the words correct a real loss. The cure is outside the trim: local
   decoupling of VREFP and VREFN, or a bank whose top node does not float.
 - The normal-mode integral of each step, kept as a cross-check, reads 0.1 to 0.3 LSB more DNL
-  than the held samples, rising over the levels. It was not looked into.
+  than the held samples, rising over the levels. It subtracts a level read 1 ns before each
+  edge, which in the compression run carried a few uV of clock feedthrough into each window
+  (Charge linearity); whether that is the cause here was not checked.
 
 ## Cancellation
 
