@@ -27,31 +27,51 @@ doc/design-notes.md.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with the
-kit's combined models, reltol 1e-4, and the named run. Rows of the specification that are not met
+kit's combined models and reltol 1e-4, in the clean-clone CI run of `bash .ci/run` at commit
+83069de (its spec/values.csv and each bench's log). Rows of the specification that are not met
 or not built yet stand in signoff/pending, which CI prints.
 
-| Row (bench) | Limit | tt | ss | ff | Netlist | CPU per run at tt |
-|---|---|---|---|---|---|---|
-| dc_gain (loop) | >= 70 dB | 82.0 | 81.2 | 78.7 | schematic | 3.5 s |
-| phase_margin (loop), worse of no load and 2 pF / 20 kOhm | >= 45 deg | 65.7 | 68.1 | 62.4 | schematic | (same run) |
-| cmfb_pm (cmfb) | >= 45 deg | 75.9 | 76.2 | 80.6 | schematic | 2.8 s |
-| startup (startup), ramp 10 ns / 10 us | <= 10 us | 0.22 / 0.001 | 0.21 / 0.0002 | 0.26 / 0.0008 | schematic | 12 s for both |
-| settle (settle), 128-LSB step | <= 45 ns | 24.3 | 31.1 | 24.4 | schematic | 238 s |
-| msb_lsb_ratio (array) | <= 1 % | 0.03 | 0.41 | -0.77 | schematic | 404 s |
-| d, clock to charge centroid (array) | | 1.08 ns | 1.50 ns | 0.89 ns | schematic | (same run) |
-| power (power) | <= 6 mW | 3.47 | | | schematic | 564 s |
-| cancel_typ, cancel (cancel) | >= 46 dB tt, >= 40 dB | 41.5 (missed) | 39.0 (missed) | 43.0 | schematic | 2433 s |
-| model_gain (model_match) | <= 0.3 % | 0.87 (missed) | 1.15 (missed) | 0.73 (missed) | schematic and model | 2374 s |
-| model_phase (model_match) | <= 0.2 deg | 0.10 | 0.08 | 0.10 | schematic and model | (same run) |
-| msb_dnl (trim), three mismatch seeds | <= 0.5 LSB | 4.2 after trim, 0.16 before (missed, all three seeds) | | | schematic | 2247 s |
-| model_dnl, model_inl, model_inl_raw (model_inl) | | not built | | | model | |
-| logic_bench, logic_reset, flow rows | | not built | | | | |
+| Row (bench) | Limit | tt | ss | ff | CPU per run at tt |
+|---|---|---|---|---|---|
+| dc_gain (loop) | >= 70 dB | 79.5 | 77.5 | 79.0 | under 5 s |
+| phase_margin (loop), worse of no load and 2 pF / 20 kOhm | >= 45 deg | 62.4 | 66.6 | 58.0 | (same run) |
+| cmfb_pm (cmfb) | >= 45 deg | 57.7 | 60.2 | 55.4 | under 5 s |
+| startup (startup), ramp 10 ns / 10 us | <= 10 us | 0.25 / 0.00002 | 0.25 / 0.0003 | 0.25 / 0.0015 | under 15 s |
+| settle (settle), 128-LSB step | <= 45 ns | 32.4 | 39.3 | 25.1 | 219 s |
+| msb_lsb_ratio (array) | <= 1 % | 0.04 | 0.26 | -0.25 | 293 s |
+| d, clock to charge centroid (array) | | 1.33 ns | 2.02 ns | 1.11 ns | (same run) |
+| power (power) | <= 6 mW | 3.96 | | | 419 s |
+| cancel_typ, cancel, cancel_50 (cancel) | >= 46 dB tt, >= 40 dB, 50 dB stretch | 71.1 | 60.6 | 56.3 | 1883 s |
+| model_gain (model_match) | <= 0.3 % | 0.04 | 0.10 | 0.16 | 1864 s |
+| model_phase (model_match) | <= 0.2 deg | 0.017 | 0.015 | 0.018 | (same run) |
+| msb_dnl (trim), three mismatch seeds at tt | <= 0.5 LSB | 0.122, 0.133, 0.105 | | | 2474 to 2550 s |
+| charge_loss_typ, charge_loss (linearity), 128 against 16 LSB | <= 0.25 % tt, <= 0.5 % | 0.12 | 0.18 | 0.05 | 425 s |
+| step_model (linearity), model against transistors, 16 to 128 LSB | <= 0.1 % | 0.027 | 0.012 | 0.011 | (same run) |
+| switch_match (refsw3), R_on x C spread, S = 1 to 16 | <= 10 % | 0.001 | 3.97 | 1.09 | under 5 s |
+| model_dnl, model_inl, model_inl_raw (model_inl) | | not built | | | |
+| logic_bench, logic_reset, flow rows | | not built | | | |
 
-The loop, cmfb and startup figures come from `signoff sim signoff/hebsplit.toml BENCH --corner C`;
-the others from the CI run of `signoff run signoff/hebsplit.toml` (its spec/values.csv). The CPU
-time is that of the simulator and model runs of one bench at tt, as the command benches print it
-(cpu_s). Every row is on the schematic because the array is not drawn yet, so no row is signed off
-as the specification states it (array extracted).
+charge_loss_typ, charge_loss, step_model and switch_match are rows of the project's own (the plan's
+budgets), not the specification's. The cancel bench also prints the depth on a window 2 ns later
+(71.08, 60.63 and 56.26 dB), and model_match the phase error with the delay d forced to 0 (0.39,
+0.58 and 0.33 deg). The CI run took 3648 s of wall time on 8 cores. The CPU time is that of the simulator and model runs of one bench at tt
+under CI's load, as the command benches print it (cpu_s). Every row is on the schematic because
+the array is not drawn yet, so no row is signed off as the specification states it (array
+extracted).
+
+The crossings configuration (signoff/crossings.toml) holds the amplifier and the switches at the
+corners that the specification's ranges allow beside the locked ones, at the specification's
+limits, from the same CI run:
+
+| Row | Limit | ss, 1.62 V, -40 C, fast passives | ff, 1.62 V, 85 C, fast passives | ff, 1.62 V, 85 C, slow passives |
+|---|---|---|---|---|
+| cross_dc_gain | >= 70 dB | 78.2 | 72.6 | 76.3 |
+| cross_phase_margin | >= 45 deg | 58.6 | 56.4 | 65.2 |
+| cross_cmfb_pm | >= 45 deg | 51.5 | 56.0 | 63.3 |
+| cross_startup, ramp 10 ns | <= 10 us | 0.22 | 0.26 | 0.30 |
+| cross_settle | <= 45 ns | 28.6 | 26.4 | 40.9 |
+| cross_out_cm | within 30 mV | -21.3 | -24.9 | -0.5 |
+| cross_switch_match | <= 10 % | 3.97 | 2.06 | 2.06 |
 
 ## Running it
 
@@ -62,9 +82,9 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the p
 | Command | What it does |
 |---|---|
 | `make build` | netlists the xschem leaves, compiles the cosimulated logic and the model |
-| `make sim CORNER=tt` | runs the whole macro on transistors with model-compensated codes and prints the tone-bin cancellation (the cancel bench) |
-| `make trim SEED=7` | runs the production trim and its recheck on mismatch instance 7 in one ngspice run, writing trim_seed7.hex |
-| `make settle CORNER=ss` | simulates the settling of a 128-LSB step against the ideal response |
-| `make test` | the CI run: `signoff run` on every configuration in signoff/, pytest, then the pending list |
+| `make sim CORNER=tt` | runs the whole macro on transistors with model-compensated codes and prints the tone-bin cancellation (the cancel bench); about 30 CPU minutes |
+| `make trim SEED=7` | runs the production trim in trim mode and its recheck on mismatch instance 7 in one ngspice run, writing trim_seed7.hex; about 40 CPU minutes |
+| `make settle CORNER=ss` | simulates the settling of a 128-LSB step against the ideal response; about 4 CPU minutes |
+| `make test` | the CI run: `signoff run` on every configuration in signoff/, pytest, then the pending list; 61 minutes on 8 cores |
 
 CI runs `bash .ci/run`, which installs what it uses and calls `make test`.
