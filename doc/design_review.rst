@@ -46,7 +46,8 @@ tt unless stated, from the runs named in the README's table of results.
      - array bench prints d_ns, d_up_ns and d_down_ns. tests/test_bench.py shows that codes
        computed without the delay lose the depth (under 45 dB). The model_match bench prints
        phase_err_zero_delay_deg, the model's phase with d forced to 0, beside phase_err_deg at
-       every corner: 0.87 deg against 0.006 deg at tt.
+       every corner: 0.39, 0.58 and 0.33 deg against 0.017, 0.015 and 0.018 deg at tt, ss and
+       ff in the CI run.
    * - R5
      - Trim words that accumulate every error carry the ratio error as a ramp and saturate.
      - serious
@@ -180,5 +181,6 @@ tt unless stated, from the runs named in the README's table of results.
      - Warm-up cut from 16 to 4 periods, shown from the output (the window's bin moves by under
        -110 dB of the tone once it starts 4 periods after reset). Each run's log holds
        ngspice's account of its time points and iterations. No solver setting passed the
-       accuracy test, so the runs are not yet under 20 CPU minutes.
+       accuracy test, so the runs are not yet under 20 CPU minutes (31 for cancel and
+       model_match, 41 for trim under CI's load); CI took 61 minutes.
      - CPU time of each bench printed as cpu_s; CI's wall time in the closing note.

@@ -54,6 +54,9 @@ is named. All figures here are from the schematic.
 - Once the common mode was right, dc_gain read 60.7 dB at ff, 85 C, 1.62 V: the PMOS cascode
   sat at the edge of saturation. MB8 went to 1.5 um and M6, M7, M14 and M15 to 120 um, giving
   72.5 dB.
+- The startup bench counts from the end of the supply ramp, and at the slow ramp of ss, -40 C
+  with fast passives the bias settled 8 ps before it ended, so start_us read -8e-6 us there
+  (crossings configuration). signoff passed it, but the figure should not go negative.
 - Tried and undone: MB6 at W = 2 (the sinks fell into triode at ss), MC5 and MC6 at L = 1
   (cmfb_pm 39 deg at ss, -40 C with fast passives), the VBN mirrors at a quarter density (latch
   at the same crossing).
@@ -184,7 +187,8 @@ is named. All figures here are from the schematic.
   cannot glitch because RF_OFF only changes while CLK is high. On three mismatch seeds at tt,
   before the amplifier and switch changes of this round, msb_dnl read 0.125, 0.156 and 0.155
   LSB with words from 28 to 34 and none saturated (`signoff sim ... trim --corner tt`). After
-  trim the DNL is mostly the rounding of the words to 1/8 LSB.
+  trim the DNL is mostly the rounding of the words to 1/8 LSB. With the design as it stands,
+  the clean-clone CI run gave 0.122, 0.133 and 0.105 LSB, words from 23 to 32.
 - The Rf switch was to stay within 2% of Rf at ss, -40 C, where 10 um of lvt passing 0.9 V gives
   6.3 kOhm (NMOS) and 2.4 kOhm (PMOS). About 640 um of gate got there, and its 2 pF on the
   summing node slowed settle at ss to 45.25 ns. With the conduction moved to the PMOS (480 um
@@ -221,3 +225,30 @@ is named. All figures here are from the schematic.
   error and under 0.01 deg of phase error, and 0.87, 1.28 and 0.71 deg with the delay d
   forced to 0. A first run with the new edges but the first amplifier already gave 57.0 dB at
   tt (its .ac reference was rerun by hand after the TIA level changed under the run).
+- The design as it stands, with the fast plate legs and the trim-mode switches, in the
+  clean-clone CI run: cancel 71.1 dB at tt, 60.6 dB at ss and 56.3 dB at ff, so cancel_typ,
+  cancel and the stretch row cancel_50 are met on the schematic. model_match gave 0.04%, 0.10%
+  and 0.16% of gain error and 0.017, 0.015 and 0.018 deg of phase error.
+
+## Run time
+
+- CI took 74 minutes on 8 cores against the 30-minute aim, set by nine transients of about 40
+  CPU minutes. A profile of the cancel transient (ngspice's rusage, now written into every run's
+  log) gave 93 accepted time points in an idle period and about 257 in an active one, most of
+  them after the breakpoints of the 200 ps bench edges, the bridges' 100 ps ramps and the plate
+  switching, where ngspice restarts at a tenth of the step and first order. Loading the 1800
+  BSIM4 devices is about 71% of the time, at 3.4 to 4.4 Newton iterations a point, and each
+  deck spends 45 to 55 s on expansion and parsing. The maximum step never limits.
+- Settings tried on the block run and a short macro run, each against the current ones: gear
+  with maxord 2 (33% more steps, LSB charges +11%, MSB/LSB ratio to -5.4%), trtol 2 for the
+  XSPICE devices (15% fewer steps, charges moved up to 1.7%), trtol 0.5 (time step too small).
+  None passed, so trap with trtol 1, KLU and bypass stay. A tighter reltol of 2e-5 moved the
+  LSB bits' block-run charges by up to 0.8%, so the block run's LSB charges are good to about
+  that; the compression run's fitted LSB-side ratio absorbs it for the model.
+- The warm-up was 16 periods. A window slid one period at a time over 147-period runs moved
+  the tone bin by -95 dB of the tone when it started 3 periods after reset and by under -110 dB
+  from 4 on, at tt for the cancel codes and at tt and ss for the replica alone. The warm-up is
+  now 4 periods, which took 8% off the cancel and model_match transients.
+- Open: under CI's load the long transients still take 31 CPU minutes (cancel, model_match at
+  tt) and 41 to 42 (trim, each seed) against 20, and the clean-clone CI run took 61 minutes on
+  8 cores. The compression run added to cancel and model_match costs about 7 of those minutes.
