@@ -188,7 +188,9 @@ is named. All figures here are from the schematic.
   before the amplifier and switch changes of this round, msb_dnl read 0.125, 0.156 and 0.155
   LSB with words from 28 to 34 and none saturated (`signoff sim ... trim --corner tt`). After
   trim the DNL is mostly the rounding of the words to 1/8 LSB. With the design as it stands,
-  the clean-clone CI run gave 0.122, 0.133 and 0.105 LSB, words from 23 to 32.
+  the clean-clone CI run gave 0.122, 0.133 and 0.105 LSB, words from 23 to 32, and
+  `make trim SEED=7` in a fresh clone wrote trim_seed7.hex with words from 24 to 32 and read
+  0.117 LSB after trim (35 CPU minutes).
 - The Rf switch was to stay within 2% of Rf at ss, -40 C, where 10 um of lvt passing 0.9 V gives
   6.3 kOhm (NMOS) and 2.4 kOhm (PMOS). About 640 um of gate got there, and its 2 pF on the
   summing node slowed settle at ss to 45.25 ns. With the conduction moved to the PMOS (480 um
