@@ -22,12 +22,13 @@ tt unless stated, from the runs named in the README's table of results.
      - fatal
      - Rf 2.5 kOhm of res_high_po and Cf 1.2 pF of MIM: 3.00 ns at tt, 3.72 ns at ss and
        2.35 ns at ff (loop bench network).
-     - settle bench at every corner. The crossing ff, 85 C, 1.62 V with res and cap high is
-       not run yet and stays open with the crossed corners.
+     - settle bench at every corner, and in the crossings configuration at ff, 85 C, 1.62 V
+       with res and cap high, where Rf x Cf is largest: 40.9 ns in the CI run.
    * - R2
      - A 50 deg margin rings, so a step reaches 0.1% late.
      - serious
-     - Miller capacitor with nulling resistor, margin 68 deg at ss with the maximum load.
+     - Miller capacitor with nulling resistor, margin 66.6 deg at ss with the maximum load and
+       the trim-mode switch in the network (CI run).
      - loop bench at every corner, with and without the load; settle bench.
    * - R3
      - One sample a period folds the replica's images onto the tone bin.
@@ -64,21 +65,26 @@ tt unless stated, from the runs named in the README's table of results.
    * - R7
      - Sampling the trim steps on the tail turns driver skew into DNL.
      - serious
-     - Switches and drivers scale with their plate (R_on x C within 3% from S = 1 to 16). The
-       trim samples at the peak of the step response and the recheck integrates each step.
-     - trim bench on three mismatch seeds at tt: missed in its first attempt, because the
-       two legs of refsw3 differ by 0.14 ns in turn-on delay and the sampled transitions carry
-       that skew (design notes, Production trim). The 100 ps skew case is not run yet.
+     - Switch legs are S fingers of one width, so R_on x C matches within 4% from S = 1 to 16
+       at every corner. The trim holds each step on Cf in trim mode and samples it 20 ns after
+       the edge, so skew only moves the charge's arrival.
+     - refsw3 bench, row switch_match. trim bench on three mismatch seeds at tt (0.122, 0.133
+       and 0.105 LSB in the CI run). Open: in scratch runs on the earlier amplifier the nominal
+       array trimmed to words 29 to 32 rather than 32 +- 1, and 100 ps on the LSB-bank drivers
+       moved words by up to 2 codes, from the reference bounce reaching the mixer (design
+       notes, Production trim).
    * - R8
      - A long tail makes the trim run past the CI aim.
      - serious
-     - Rf x Cf of 3 ns: one step a period, trim and recheck in one run of 168 periods.
+     - Rf x Cf of 3 ns: one step a period, the trim pass, a normal-mode cross-check and the
+       recheck in one ngspice run.
      - CPU time of each bench in the README; CI wall time in the CI log.
    * - R9
      - Rf loads the second stage, and 70 dB is at risk at ff, 85 C.
      - serious
-     - Second stage near 0.55 mA a side, cascoded first stage: 78.7 dB at ff.
-     - loop bench at every corner. The crossing ff, 85 C, 1.62 V gives 61 dB and is open.
+     - Second stage near 0.55 mA a side, cascoded first stage, cmfb biased from the ota
+       (C3): 79.0 dB at ff, 72.6 dB at ff, 85 C, 1.62 V with low passives (CI run).
+     - loop bench at every corner and in the crossings configuration.
    * - R10
      - At ss, 1.62 V, -40 C the VCM transmission gate and the LSBN reset work in subthreshold.
      - serious
@@ -168,6 +174,15 @@ tt unless stated, from the runs named in the README's table of results.
        is 3.6% of Rf at ss rather than 2%, because its gate area on the summing node cost
        settling.
      - trim bench on three mismatch seeds; the nominal array trims to 32 +- 1.
+   * - D2
+     - A model with the DC gain and one closed-loop time constant misplaces the phase at the
+       tone by 0.3 to 0.5 deg.
+     - serious
+     - Not built yet: the model carries charges, d, k_step and bank_ratio, and model_match
+       still takes the TIA from an .ac reference of the transistors. The model's own response
+       with A(s) from the loop run comes with the model's rows.
+     - model_match at every corner (phase error 0.017, 0.015 and 0.018 deg in the CI run, with
+       the TIA taken from the transistors).
    * - D3
      - Edges alone cannot cut the loss under 0.1% at ss without breaking settle, and a wider
        pair at equal GBW costs gain.

@@ -247,6 +247,10 @@ is named. All figures here are from the schematic.
   None passed, so trap with trtol 1, KLU and bypass stay. A tighter reltol of 2e-5 moved the
   LSB bits' block-run charges by up to 0.8%, so the block run's LSB charges are good to about
   that; the compression run's fitted LSB-side ratio absorbs it for the model.
+- ngspice's account of each run (rusage, added at the end of every deck) prints lines of the
+  form name = value, and the settle bench took the network's Rf and Cf as the last two such
+  lines of the log. It read the account instead and failed on every corner. The bench now
+  prints and reads the two values by name.
 - The warm-up was 16 periods. A window slid one period at a time over 147-period runs moved
   the tone bin by -95 dB of the tone when it started 3 periods after reset and by under -110 dB
   from 4 on, at tt for the cancel codes and at tt and ss for the replica alone. The warm-up is
