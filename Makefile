@@ -6,10 +6,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SEED ?= 7
 
-.PHONY: all build netlist sim trim settle test
+.PHONY: all build netlist sim trim settle test layout
 all: build
 
-build: netlist cosim model build/logic/hebsplit_trim.vvp
+build: netlist cosim model build/logic/hebsplit_trim.vvp build/extracted/cdac_array.spice
 
 netlist: $(NETLISTS)
 
@@ -22,6 +22,18 @@ trim: build
 
 settle: build
 	signoff sim signoff/hebsplit.toml settle --corner $(CORNER)
+
+# The capacitor array: draw it (Magic, with its DRC), then LVS against the xschem netlist and
+# extraction of capacitance (signoff extract), and the PNG of the layout for the docs.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+build/layout/cdac_array.gds: layout/cdac_array.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+
+build/extracted/cdac_array.spice: build/layout/cdac_array.gds build/netlist/cdac_array.spice
+	signoff extract signoff/cdac_array.toml cdac_array
+
+layout: build/extracted/cdac_array.spice
+	$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/cdac_array.gds doc/cdac_array_layout.png
 
 # signoff's verdict gates; a pending row is printed, not hidden
 test: build

@@ -1,6 +1,33 @@
 """One MSB unit against 32 LSBs, and the clock-to-charge delay, into a held virtual ground."""
 
+import re
+
 import bench
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def value(text):
+    """A SPICE number: 3.6e-14, 64f or 1.2p."""
+    match = re.fullmatch(r"([-+0-9.eE]+?)([fpnumk]?)[a-zA-Z]*", text)
+    if not match:
+        raise bench.BenchError(f"not a number: {text}")
+    return float(match.group(1)) * SCALE.get(match.group(2).lower(), 1.0)
+
+
+def wiring(netlist, net):
+    """Capacitance of the extracted wiring on one net of cdac_array: its C elements, in F."""
+    total, inside = 0.0, False
+    for line in open(netlist):
+        words = line.split()
+        if words[:2] == [".subckt", "cdac_array"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            return total
+        elif inside and words and words[0][0] in "Cc" and net in words[1:3]:
+            total += value(words[3])
+    raise bench.BenchError(f"no cdac_array in {netlist}")
 
 
 def main():
@@ -17,6 +44,8 @@ def main():
     print(f"d_up_ns = {params['d_up_ns']:.4f}")
     print(f"d_down_ns = {params['d_down_ns']:.4f}")
     print(f"ratio_err_pct = {100 * (params['q_msb0'] / (32 * lsb) - 1):.4f}")
+    for side in "PN":
+        print(f"lsbn_{side.lower()}_wiring_ff = {1e15 * wiring(corner.netlist, 'LSBN_' + side):.2f}")
     bench.print_cpu()
 
 

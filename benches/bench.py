@@ -50,6 +50,9 @@ class Corner:
         self.folder.mkdir(parents=True, exist_ok=True)
 
 
+DRAWN = {"cdac_array"}
+
+
 def standalone(corner, seed, folder):
     """Header and leaf netlists for a run outside signoff (make trim), at tt with mismatch."""
     folder = pathlib.Path(folder).resolve()
@@ -65,9 +68,10 @@ def standalone(corner, seed, folder):
     leaves = ["ota", "cmfb", "refsw3", "cdac_array", "lsbrst", "fbsw"]
     text = []
     for leaf in leaves:
-        path = ROOT / "build" / "netlist" / f"{leaf}.spice"
+        # the drawn array is simulated as extracted, as signoff simulates it
+        path = ROOT / "build" / ("extracted" if leaf in DRAWN else "netlist") / f"{leaf}.spice"
         if not path.is_file():
-            raise BenchError(f"{path} is missing: run make netlist")
+            raise BenchError(f"{path} is missing: run make netlist and make layout")
         text.append(path.read_text())
     netlist.write_text("\n".join(text))
     startup_file(folder)

@@ -4,15 +4,13 @@ Loop gain of the TIA with its feedback network
 * SUPPLY
 Vdd vdd 0 {vdd}
 
-* FEEDBACK NETWORK, MIXER AND ARRAY PER SIDE
+* FEEDBACK NETWORK AND MIXER PER SIDE
 .subckt side sum out vcm vdd
 XRF rfend out 0 sky130_fd_pr__res_high_po W=2 L=14.15 mult=1 m=1
 XSW sum rfend out 0 0 vdd 0 fbsw  ; trim-mode switches, in normal mode
 XCF sum out sky130_fd_pr__cap_mim_m3_1 W=24.35 L=24.35 MF=1 m=1
 Rmix sum vcm 5k
 Cmix sum vcm 0.5p
-XARRAY sum vcm sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5 MF=33 m=33
-Csum sum 0 50f  ; wire estimate
 .ends
 
 * LOOP BROKEN AT THE AMPLIFIER OUTPUTS
@@ -23,6 +21,16 @@ XOTA gp gn op on cmc vbn vdd 0 ota
 XCMFB np nn vcm cmc vbn vdd 0 cmfb
 XSP gn np vcm vdd side
 XSN gp nn vcm vdd side
+* THE ARRAY, AS EXTRACTED: every plate at the common mode, as when the codes hold
+XARR gn gp lsbnp lsbnn
++ vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm
++ vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm
++ vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm
++ vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm
++ vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm
++ vcm vcm vcm vcm vcm 0 cdac_array
+RARRP lsbnp vcm 1G  ; the LSB-side nodes' DC point only
+RARRN lsbnn vcm 1G
 RLP np vcm {rload}
 RLN nn vcm {rload}
 CLP np 0 {cload}

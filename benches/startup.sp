@@ -13,10 +13,16 @@ Rmixp sp vcm 5k
 Cmixp sp vcm 0.5p
 Rmixn sn vcm 5k
 Cmixn sn vcm 0.5p
-XARRAYP sp vcm sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5 MF=33 m=33
-XARRAYN sn vcm sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5 MF=33 m=33
-Csump sp 0 50f  ; wire estimate
-Csumn sn 0 50f  ; wire estimate
+* THE ARRAY, AS EXTRACTED, its plates at the common mode
+XARR sp sn lsbnp lsbnn
++ vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm
++ vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm
++ vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm
++ vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm
++ vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm
++ vcm vcm vcm vcm vcm 0 cdac_array
+RARRP lsbnp vcm 1G  ; the LSB-side nodes' DC point only
+RARRN lsbnn vcm 1G
 RLP op vcm 20k
 RLN on vcm 20k
 CLP op 0 2p

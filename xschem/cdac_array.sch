@@ -63,45 +63,14 @@ C {lab_pin.sym} 1250 -270 0 1 {name=l24 lab=TRIM_P[4]}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 -300 0 0 {name=CTP5[31:0] model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1350 -330 0 1 {name=l25 lab=LSBN_P}
 C {lab_pin.sym} 1350 -270 0 1 {name=l26 lab=TRIM_P[5]}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -300 0 0 {name=CDP[20:0] model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
-T {dummy: 62C less bank, trim and 1.5C wiring} 1520 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -300 0 0 {name=CDP[10:0] model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+T {dummy: 11 units, 5 C/8 and one sized cell, set after extraction} 1520 -360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 -330 0 1 {name=l27 lab=LSBN_P}
 C {lab_pin.sym} 1500 -270 0 1 {name=l28 lab=DUMB}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -300 0 0 {name=CDTP[4:0] model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
 T {dummy 5C/8} 1620 -360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 -330 0 1 {name=l29 lab=LSBN_P}
 C {lab_pin.sym} 1600 -270 0 1 {name=l30 lab=DUMB}
-C {capa.sym} 0 -100 0 0 {name=CWTP m=1 value=64f}
-T {wire estimate: TOP, 1C} 20 -140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 -130 0 1 {name=l31 lab=TOP_P}
-C {lab_pin.sym} 0 -70 0 1 {name=l32 lab=VSS}
-C {capa.sym} 150 -100 0 0 {name=CWLP m=1 value=96f}
-T {wire estimate: LSBN, 1.5C} 170 -140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 150 -130 0 1 {name=l33 lab=LSBN_P}
-C {lab_pin.sym} 150 -70 0 1 {name=l34 lab=VSS}
-C {capa.sym} 300 -100 0 0 {name=CWMP[30:0] m=1 value=2f}
-T {wire estimate: bottom plates, 2 fF a unit} 320 -140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 -130 0 1 {name=l35 lab=MSB_P[30:0]}
-C {lab_pin.sym} 300 -70 0 1 {name=l36 lab=VSS}
-C {capa.sym} 450 -100 0 0 {name=CWBP0 m=1 value=2f}
-C {lab_pin.sym} 450 -130 0 1 {name=l37 lab=LSB_P[0]}
-C {lab_pin.sym} 450 -70 0 1 {name=l38 lab=VSS}
-C {capa.sym} 550 -100 0 0 {name=CWBP1 m=1 value=4f}
-C {lab_pin.sym} 550 -130 0 1 {name=l39 lab=LSB_P[1]}
-C {lab_pin.sym} 550 -70 0 1 {name=l40 lab=VSS}
-C {capa.sym} 650 -100 0 0 {name=CWBP2 m=1 value=8f}
-C {lab_pin.sym} 650 -130 0 1 {name=l41 lab=LSB_P[2]}
-C {lab_pin.sym} 650 -70 0 1 {name=l42 lab=VSS}
-C {capa.sym} 750 -100 0 0 {name=CWBP3 m=1 value=16f}
-C {lab_pin.sym} 750 -130 0 1 {name=l43 lab=LSB_P[3]}
-C {lab_pin.sym} 750 -70 0 1 {name=l44 lab=VSS}
-C {capa.sym} 850 -100 0 0 {name=CWBP4 m=1 value=32f}
-C {lab_pin.sym} 850 -130 0 1 {name=l45 lab=LSB_P[4]}
-C {lab_pin.sym} 850 -70 0 1 {name=l46 lab=VSS}
-C {capa.sym} 950 -100 0 0 {name=CWRP[5:0] m=1 value=2f}
-T {wire estimate: trim bottom plates} 970 -140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 950 -130 0 1 {name=l47 lab=TRIM_P[5:0]}
-C {lab_pin.sym} 950 -70 0 1 {name=l48 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CMN[30:0] model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 T {unit C, 63.8 fF at tt} 20 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 270 0 1 {name=l51 lab=TOP_N}
@@ -145,42 +114,19 @@ C {lab_pin.sym} 1250 330 0 1 {name=l74 lab=TRIM_N[4]}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 300 0 0 {name=CTN5[31:0] model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1350 270 0 1 {name=l75 lab=LSBN_N}
 C {lab_pin.sym} 1350 330 0 1 {name=l76 lab=TRIM_N[5]}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 300 0 0 {name=CDN[20:0] model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
-T {dummy: 62C less bank, trim and 1.5C wiring} 1520 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 300 0 0 {name=CDN[10:0] model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+T {dummy: 11 units, 5 C/8 and one sized cell, set after extraction} 1520 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 270 0 1 {name=l77 lab=LSBN_N}
 C {lab_pin.sym} 1500 330 0 1 {name=l78 lab=DUMB}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 300 0 0 {name=CDTN[4:0] model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
 T {dummy 5C/8} 1620 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 270 0 1 {name=l79 lab=LSBN_N}
 C {lab_pin.sym} 1600 330 0 1 {name=l80 lab=DUMB}
-C {capa.sym} 0 500 0 0 {name=CWTN m=1 value=64f}
-T {wire estimate: TOP, 1C} 20 460 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 470 0 1 {name=l81 lab=TOP_N}
-C {lab_pin.sym} 0 530 0 1 {name=l82 lab=VSS}
-C {capa.sym} 150 500 0 0 {name=CWLN m=1 value=96f}
-T {wire estimate: LSBN, 1.5C} 170 460 0 0 0.2 0.2 {}
-C {lab_pin.sym} 150 470 0 1 {name=l83 lab=LSBN_N}
-C {lab_pin.sym} 150 530 0 1 {name=l84 lab=VSS}
-C {capa.sym} 300 500 0 0 {name=CWMN[30:0] m=1 value=2f}
-T {wire estimate: bottom plates, 2 fF a unit} 320 460 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 470 0 1 {name=l85 lab=MSB_N[30:0]}
-C {lab_pin.sym} 300 530 0 1 {name=l86 lab=VSS}
-C {capa.sym} 450 500 0 0 {name=CWBN0 m=1 value=2f}
-C {lab_pin.sym} 450 470 0 1 {name=l87 lab=LSB_N[0]}
-C {lab_pin.sym} 450 530 0 1 {name=l88 lab=VSS}
-C {capa.sym} 550 500 0 0 {name=CWBN1 m=1 value=4f}
-C {lab_pin.sym} 550 470 0 1 {name=l89 lab=LSB_N[1]}
-C {lab_pin.sym} 550 530 0 1 {name=l90 lab=VSS}
-C {capa.sym} 650 500 0 0 {name=CWBN2 m=1 value=8f}
-C {lab_pin.sym} 650 470 0 1 {name=l91 lab=LSB_N[2]}
-C {lab_pin.sym} 650 530 0 1 {name=l92 lab=VSS}
-C {capa.sym} 750 500 0 0 {name=CWBN3 m=1 value=16f}
-C {lab_pin.sym} 750 470 0 1 {name=l93 lab=LSB_N[3]}
-C {lab_pin.sym} 750 530 0 1 {name=l94 lab=VSS}
-C {capa.sym} 850 500 0 0 {name=CWBN4 m=1 value=32f}
-C {lab_pin.sym} 850 470 0 1 {name=l95 lab=LSB_N[4]}
-C {lab_pin.sym} 850 530 0 1 {name=l96 lab=VSS}
-C {capa.sym} 950 500 0 0 {name=CWRN[5:0] m=1 value=2f}
-T {wire estimate: trim bottom plates} 970 460 0 0 0.2 0.2 {}
-C {lab_pin.sym} 950 470 0 1 {name=l97 lab=TRIM_N[5:0]}
-C {lab_pin.sym} 950 530 0 1 {name=l98 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -300 0 0 {name=CDXP model=cap_mim_m3_1 W=16.8 L=16.8 MF=1 spiceprefix=X}
+T {sized cell: its edge bias balances the C/8 squares and the wiring over the corners} 1720 -240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1700 -330 0 1 {name=lxP1 lab=LSBN_P}
+C {lab_pin.sym} 1700 -270 0 1 {name=lxP2 lab=DUMB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 300 0 0 {name=CDXN model=cap_mim_m3_1 W=16.8 L=16.8 MF=1 spiceprefix=X}
+T {sized cell: its edge bias balances the C/8 squares and the wiring over the corners} 1720 360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1700 270 0 1 {name=lxN1 lab=LSBN_N}
+C {lab_pin.sym} 1700 330 0 1 {name=lxN2 lab=DUMB}
