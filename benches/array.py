@@ -1,19 +1,6 @@
 """One MSB unit against 32 LSBs, and the clock-to-charge delay, into a held virtual ground."""
 
-import re
-
 import bench
-
-
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-
-
-def value(text):
-    """A SPICE number: 3.6e-14, 64f or 1.2p."""
-    match = re.fullmatch(r"([-+0-9.eE]+?)([fpnumk]?)[a-zA-Z]*", text)
-    if not match:
-        raise bench.BenchError(f"not a number: {text}")
-    return float(match.group(1)) * SCALE.get(match.group(2).lower(), 1.0)
 
 
 def wiring(netlist, net):
@@ -26,7 +13,7 @@ def wiring(netlist, net):
         elif inside and words[:1] == [".ends"]:
             return total
         elif inside and words and words[0][0] in "Cc" and net in words[1:3]:
-            total += value(words[3])
+            total += bench.spice_value(words[3])
     raise bench.BenchError(f"no cdac_array in {netlist}")
 
 

@@ -357,6 +357,50 @@ def group_charges(steps, charges):
     return measured
 
 
+def unit_wiring(netlist):
+    """Each MSB unit's extracted wiring capacitance into the summing nodes, differential, in F.
+
+    For unit k: its P plate's wiring to TOP_P less that to TOP_N, the same for its N plate, and
+    1/32 of the like difference to the LSB-side nodes, which reach the summing node through the
+    bridge. The MIM itself is alike in every unit and is not counted. A cdac_array without wiring
+    (the schematic) gives zeros; a netlist without cdac_array is an error.
+    """
+    wires, inside, found = {}, False, False
+    for line in open(netlist):
+        words = line.split()
+        if words[:2] == [".subckt", "cdac_array"]:
+            inside = found = True
+        elif inside and words[:1] == [".ends"]:
+            inside = False
+        elif inside and len(words) >= 4 and words[0][0] in "Cc":
+            key = frozenset(words[1:3])
+            wires[key] = wires.get(key, 0.0) + spice_value(words[3])
+    if not found:
+        raise BenchError(f"no cdac_array in {netlist}")
+
+    def wire(a, b):
+        return wires.get(frozenset((a, b)), 0.0)
+
+    total = np.zeros(31)
+    for unit in range(31):
+        for side, other in (("P", "N"), ("N", "P")):
+            plate = f"MSB_{side}[{unit}]"
+            total[unit] += wire(plate, f"TOP_{side}") - wire(plate, f"TOP_{other}")
+            total[unit] += (wire(plate, f"LSBN_{side}") - wire(plate, f"LSBN_{other}")) / 32
+    return total
+
+
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def spice_value(text):
+    """A SPICE number: 3.6e-14, 64f or 1.2p."""
+    match = re.fullmatch(r"([-+0-9.eE]+?)([fpnumk]?)[a-zA-Z]*", text)
+    if not match:
+        raise BenchError(f"not a number: {text}")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2).lower(), 1.0)
+
+
 def characterise(corner, trim=False):
     """Charges and launch delay of the charge path at this corner, into a held virtual ground."""
     codes, writes, steps = characterisation_plan(trim)
@@ -372,7 +416,13 @@ def characterise(corner, trim=False):
     measured = group_charges(steps, charges)
     up = [measured[f"up{unit}"] for unit in range(MEASURED_UNITS)]
     down = [measured[f"down{unit}"] for unit in range(MEASURED_UNITS)]
-    params = {f"q_msb{unit}": float(np.mean(up + down)) for unit in range(31)}
+    # the units are drawn alike but not wired alike: each takes the measured mean, moved by its
+    # extracted wiring to the summing nodes against the mean wiring of the units measured
+    mean = float(np.mean(up + down))
+    wiring = unit_wiring(corner.netlist)
+    swing = REFERENCES["vrefp"] - REFERENCES["vrefn"]
+    offset = float(np.mean(wiring[:MEASURED_UNITS]))
+    params = {f"q_msb{unit}": mean * (1 + (wiring[unit] - offset) * swing / abs(mean)) for unit in range(31)}
     params.update({f"q_lsb{bit}": measured[f"q_lsb{bit}"] for bit in range(5)})
     for bit in range(6):
         # not stepped: a trim unit is C/8 on the LSB node, so bit b weighs 2^b / 8 of LSB bit 0

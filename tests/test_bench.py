@@ -169,9 +169,24 @@ def test_the_array_bench_sums_the_extracted_wiring_of_one_net(tmp_path):
                        "X0 TOP_P LSBN_P sky130_fd_pr__cap_mim_m3_1 l=5.5 w=5.5\n"
                        "Cw0 LSBN_P VSS 3e-14\nCw1 TOP_P LSBN_P 2f\nCw2 TOP_P VSS 5e-14\n.ends\n")
     assert array_bench.wiring(str(netlist), "LSBN_P") == pytest.approx(32e-15)
-    assert array_bench.value("1.2p") == pytest.approx(1.2e-12)
+    assert bench.spice_value("1.2p") == pytest.approx(1.2e-12)
     with pytest.raises(bench.BenchError):
-        array_bench.value("x1")
+        bench.spice_value("x1")
     (tmp_path / "other.spice").write_text(".subckt ota A B\nC1 A B 1p\n.ends\n")
     with pytest.raises(bench.BenchError):
         array_bench.wiring(str(tmp_path / "other.spice"), "LSBN_P")
+
+
+def test_each_unit_takes_its_own_wiring_into_the_summing_nodes(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cdac_array TOP_P TOP_N LSBN_P LSBN_N\n"
+                       "X0 TOP_P MSB_P[0] sky130_fd_pr__cap_mim_m3_1 l=5.5 w=5.5\n"
+                       "Cw0 MSB_P[0] TOP_P 3f\nCw1 TOP_N MSB_N[0] 3.2f\nCw2 MSB_P[0] TOP_N 0.2f\n"
+                       "Cw3 MSB_N[1] LSBN_N 3.2f\nCw4 MSB_P[1] VSS 9f\n.ends\n")
+    wiring = bench.unit_wiring(str(netlist))
+    assert wiring[0] == pytest.approx(6.0e-15)
+    assert wiring[1] == pytest.approx(0.1e-15)
+    assert wiring[2:] == pytest.approx(0.0)
+    (tmp_path / "other.spice").write_text(".subckt ota A B\n.ends\n")
+    with pytest.raises(bench.BenchError):
+        bench.unit_wiring(str(tmp_path / "other.spice"))

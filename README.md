@@ -19,7 +19,9 @@ thermometer level with a word found by the production trim.
 ```
 
 The blocks, one a file: xschem leaves `ota`, `cmfb`, `refsw3`, `cdac_array`, `lsbrst` and `fbsw`
-(the trim mode's switches around Rf and Cf) in xschem/, hand-written SPICE above them in spice/ (`tia`, `cdac`, `logic`, `hebsplit`), the logic
+(the trim mode's switches around Rf and Cf) in xschem/, hand-written SPICE above them in spice/ (`tia`, `cdac`, `logic`, `hebsplit`), the
+capacitor array's layout script in layout/ (its picture is doc/cdac_array_layout.png, written by
+layout/plot_layout.py through `make layout`), the logic
 in rtl/hebsplit_ctrl.sv, the real-number model in model/hebsplit_model.sv. The datasheet is
 doc/datasheet.md, the review of the plan doc/design_review.rst and the design notes
 doc/design-notes.md.
@@ -75,13 +77,15 @@ limits, from the same CI run:
 
 ## Running it
 
-The project needs ngspice, xschem, Icarus Verilog, Python 3 with NumPy and pytest, the SKY130
-kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a `signoff run` whose last
+The project needs ngspice, xschem, Magic, Netgen, Icarus Verilog, Python 3 with NumPy and pytest
+(and KLayout's Python module for the layout's picture), the SKY130 kit under $PDK_ROOT, and
+`signoff`, the project's sign-off command. Only a `signoff run` whose last
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make build` | netlists the xschem leaves, compiles the cosimulated logic and the model |
+| `make build` | netlists the xschem leaves, compiles the cosimulated logic and the model, draws the capacitor array and extracts it |
+| `make layout` | draws the capacitor array (layout/cdac_array.tcl in Magic, with Magic's DRC), runs LVS against the xschem netlist and extraction of capacitance (`signoff extract`), and redraws doc/cdac_array_layout.png; under a minute |
 | `make sim CORNER=tt` | runs the whole macro on transistors with model-compensated codes and prints the tone-bin cancellation (the cancel bench); about 30 CPU minutes |
 | `make trim SEED=7` | runs the production trim in trim mode and its recheck on mismatch instance 7 in one ngspice run, writing trim_seed7.hex; about 40 CPU minutes |
 | `make settle CORNER=ss` | simulates the settling of a 128-LSB step against the ideal response; about 4 CPU minutes |

@@ -2,7 +2,8 @@
 
 Each entry is a failure met while building the macro, with its cause, the fix and the run
 that showed it. Runs named `signoff sim` use signoff/hebsplit.toml unless a scratch configuration
-is named. All figures here are from the schematic.
+is named. Figures are from the schematic, except in the section on the array's layout and where a
+figure says that it is from the extracted array.
 
 ## Amplifier
 
@@ -147,6 +148,57 @@ is named. All figures here are from the schematic.
   of their areas taken, which cancels the offset and the feedthrough. The fit then left 0.047%,
   0.060% and 0.045% at tt, ss and ff, and the 128-LSB loss read 0.13%, 0.13% and 0.06%
   (linearity bench, 3 ns edges).
+
+## Capacitor array layout
+
+All figures in this section are from the extracted array (layout/cdac_array.tcl, then `signoff
+extract` or `signoff run signoff/cdac_array.toml`, C only).
+
+- The first extraction named the substrate `untied_substrate`, a node that is no port: the array
+  had no substrate tap, so every plate's capacitance to the substrate met in a floating node. A
+  tap strip under the left-hand dummies now ties the substrate to VSS.
+- The first floor plan alternated the rows TOP_P, TOP_N, LSBN_P, LSBN_N, put the four met5 spines
+  side by side, and tied the dummies at the rows' right ends to the row's own top net. It
+  extracted 10.7 fF from LSBN_P to TOP_P (8% of the 2C bridge), 25 fF from LSBN_P to TOP_N across
+  the sides and 40 fF between the two LSB-side nodes. Causes: MSB-side rows bordering LSB-side
+  rows, and the LSBN_N spine beside the TOP_P spine over 130 um. The MSB side's rows now sit at
+  the outside of each half, a row of dummies on VSS between them and the LSB side's rows; the
+  LSB-side spines run next to the array over the middle rows only, with a VSS spine between
+  them and the MSB-side spines. The couplings across the sides fell to 0.15 and 0.22 fF; what
+  stays between LSBN and TOP of one side (5.9 fF) is the fringe of the bridge's own two units.
+- The MSB units' extracted wiring to their summing node spread from 2.87 to 3.83 fF (1.4% of a
+  unit). The dummies and unused slots tied to the row's top net put a plate at TOP beside the
+  next unit, and every track of a row with such a slot ran under it. Every dummy is now on VSS:
+  the right-hand column on a met5 VSS line, unused row ends joined to the VSS column or to the
+  right-hand dummy, each with its MIM stopped below the strap that passes over it, and the
+  tracks run the row's whole length. The spread fell to 2.89 to 3.19 fF (0.47%, about 0.15 LSB).
+- The bridge's track ran beside the next track of its row for 30 um: 3.6 fF from LSBN_P to the
+  plate of MSB_P[12] and of MSB_P[15]. The linearity bench on that array missed step_model at
+  ff (0.17% against 0.1%; loss_32 0.26%), because unit 15 is in its steps. The tracks beside the
+  bridge's now leave one track free; the largest such coupling is 0.53 fF, across the sides.
+- The MSB/LSB ratio of the array alone (row cdac_ratio) with the schematic's dummy (21 units and
+  5 C/8) was -0.09 / +0.41 / -0.53% at tt / ss / ff. The kit's MIM model widens every cap by
+  sw_cap_mim_dw (0.15 um at tt, 0.245 um with cap high, 0.055 um with cap low), so a C/8 square
+  moves by +22% and -19% where a unit moves by +15% and -14%; the LSB-side node holds 8.5C of
+  such squares. Its wiring (about 175 fF, which does not follow the MIM) moves the ratio the
+  other way, but less. The schematic without any wiring spreads 1.6% over the corners (-2.31 /
+  -1.50 / -3.13%, `signoff sim signoff/cdac_array.toml ratio --schematic`). A model of the node's
+  capacitance per corner (area, edge bias and fixed wiring, fitted to that extraction) showed
+  that one large square, which follows the edge bias least, balances both: the dummy is now 11
+  units, 5 C/8 and one square of SD um. SD = 17.7 gave +1.46 / +1.42 / +1.62%, 16.7 gave
+  -0.25 / -0.24 / -0.14%, and 16.8 gives -0.11 / -0.10 / -0.00% (P side) and +0.05 / +0.03 /
+  +0.18% (N side). The ratio deck first drove both sides in phase, which hides the coupling
+  between the two LSB-side nodes that antiphase codes double; it now drives them in antiphase.
+- With the array extracted, settle at ss went from 39.3 to 42.3 ns and at the crossing ff, 85 C,
+  1.62 V with slow passives from 40.9 to 42.8 ns (`signoff sim` settle, tt/ss/ff and the
+  crossings), both within 45 ns: each summing node carries 179 fF of extracted wiring (101 fF of
+  it the fringe of its own units' plates) where the schematic estimated 64 fF.
+- The block run steps four units and gave every unit their mean, which held while the units
+  were alike. Drawn, their wiring differs by up to 0.7 fF of 94 fC a unit (differential), and
+  the linearity bench's fit left 0.095 / 0.081 / 0.123% at tt / ss / ff against the 0.1% of
+  step_model. Each unit now takes the measured mean moved by its own extracted wiring to the
+  summing nodes (benches/bench.py, unit_wiring); refitting the same runs left 0.047 / 0.058 /
+  0.018%.
 
 ## Logic and cosimulation
 
