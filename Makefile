@@ -20,6 +20,23 @@ sim: build
 trim: build
 	python3 benches/trim.py --seed $(SEED) --out trim_seed$(SEED).hex
 
+# The trim's own checks (design notes, Production trim): the array without mismatch, and the same
+# with 100 ps on the LSB bank's drivers (tests/cases/lsb_skew.patch, applied to a copy in
+# build/skew). `make -j2 trim-skew` runs both at once; each is about 40 CPU minutes.
+.PHONY: trim-nominal trim-skew
+trim-nominal: trim_nominal.hex
+
+trim_nominal.hex: build
+	python3 benches/trim.py --nominal --out $@
+
+trim_skew.hex: build
+	rm -rf build/skew && mkdir -p build/skew
+	git ls-files -z | xargs -0 tar -cf - | tar -C build/skew -xf -
+	cd build/skew && patch -p1 < tests/cases/lsb_skew.patch && $(MAKE) build && python3 benches/trim.py --nominal --out ../../$@
+
+trim-skew: trim_nominal.hex trim_skew.hex
+	python3 benches/trim.py compare trim_nominal.hex trim_skew.hex
+
 settle: build
 	signoff sim signoff/hebsplit.toml settle --corner $(CORNER)
 

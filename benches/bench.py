@@ -53,11 +53,13 @@ class Corner:
 DRAWN = {"cdac_array"}
 
 
-def standalone(corner, seed, folder):
-    """Header and leaf netlists for a run outside signoff (make trim), at tt with mismatch."""
+def standalone(corner, seed, folder, mismatch=True):
+    """Header and leaf netlists for a run outside signoff (make trim), with mismatch or without."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    section = {"tt": "tt_mm", "ss": "ss_mm", "ff": "ff_mm"}[corner]
+    section = f"{corner}_mm" if mismatch else corner
+    if corner not in ("tt", "ss", "ff"):
+        raise BenchError(f"no such corner: {corner}")
     vdd, temp = {"tt": (1.8, 27), "ss": (1.62, -40), "ff": (1.98, 85)}[corner]
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     header = folder / "header.spice"

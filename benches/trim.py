@@ -2,6 +2,8 @@
 
 python3 benches/trim.py                    under signoff (its corner and seed)
 python3 benches/trim.py --seed 7 --out F   stand-alone at tt, writing the words to F
+python3 benches/trim.py --nominal --out F  stand-alone at tt without mismatch
+python3 benches/trim.py compare A B        the largest change of any word from file A to file B
 python3 benches/trim.py words FOLDER       called by ngspice while it is stopped
 """
 
@@ -136,7 +138,25 @@ def read_words(folder):
 # WHOLE RUN
 
 def standalone_corner(seed):
+    if seed is None:
+        return bench.standalone("tt", 0, bench.ROOT / "build" / "trim" / "nominal", mismatch=False)
     return bench.standalone("tt", seed, bench.ROOT / "build" / "trim" / f"seed{seed}")
+
+
+def compare(first, second):
+    """Prints the largest change of a word between two word files, level by level."""
+    words = []
+    for path in (first, second):
+        try:
+            found = [int(line, 16) for line in pathlib.Path(path).read_text().split()]
+        except (OSError, ValueError) as error:
+            raise bench.BenchError(f"{path}: {error}") from error
+        if len(found) != 31:
+            raise bench.BenchError(f"{path}: {len(found)} words, not 31")
+        words.append(found)
+    changes = [b - a for a, b in zip(*words)]
+    print("word_changes = " + " ".join(str(change) for change in changes))
+    print(f"max_word_change = {max(abs(change) for change in changes)}")
 
 
 def run(corner, out=None):
@@ -176,15 +196,23 @@ def run(corner, out=None):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("action", nargs="?", choices=["words"])
+    parser.add_argument("action", nargs="?", choices=["words", "compare"])
     parser.add_argument("folder", nargs="?")
+    parser.add_argument("other", nargs="?")
     parser.add_argument("--seed", type=int)
+    parser.add_argument("--nominal", action="store_true")
     parser.add_argument("--out")
     args = parser.parse_args()
     if args.action == "words":
         words(args.folder)
         return
-    corner = standalone_corner(args.seed) if args.seed is not None else bench.Corner()
+    if args.action == "compare":
+        compare(args.folder, args.other)
+        return
+    if args.nominal:
+        corner = standalone_corner(None)
+    else:
+        corner = standalone_corner(args.seed) if args.seed is not None else bench.Corner()
     run(corner, args.out)
 
 

@@ -7,7 +7,8 @@ and cancel before the TIA's output. The codes come from the real-number model at
 A 6-bit trim DAC on the LSB-side node corrects each thermometer level with a word found by the
 production trim.
 
-All figures are from the schematic at the corner named, from the runs listed in the README.
+All figures are from transistors at the corner named, with the capacitor array extracted from its
+layout (capacitance only) and the other blocks on the schematic, from the runs listed in the README.
 
 ## Ports
 
@@ -79,3 +80,16 @@ each step's output as a cross-check, while the words are written.
 
 `make trim SEED=7` runs this procedure on mismatch instance 7 in one ngspice run and writes the
 31 words to trim_seed7.hex, one hexadecimal word a line, level 1 first.
+
+## Layout of the capacitor array
+
+![Capacitor array layout](cdac_array_layout.png)
+
+The array (both sides, 456 cap_mim_m3_1 cells of which 168 are dummies, 32780 um^2, signoff run
+signoff/cdac_array.toml) is drawn by layout/cdac_array.tcl and pictured by
+layout/plot_layout.py (`make layout`): met1 buses and met2 bottom-plate tracks on the left, met4
+top-plate straps out to the met5 spines on the right. The MSB side's rows sit at the top and the
+bottom, a row of dummies on VSS inside them, then the LSB side's rows, and in the middle the C/8
+trim squares around the dummy's two sized cells. Every dummy is on VSS, and a tap under the left
+column ties the substrate to VSS. One MSB unit equals 32 LSBs of the array alone within
+-0.11 / -0.10 / -0.00% (P) and +0.05 / +0.03 / +0.18% (N) at tt / ss / ff.
