@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 A second reading of the plan and the specification added cases S1 to S4. A review of the first
 cut by short runs added C1 to C6, and a review of the plan changed after it added D1 to D4. Each
-finding is kept here with the fix as built and the test or run that covers it. Figures come from the schematic at
-tt unless stated, from the runs named in the README's table of results.
+finding is kept here with the fix as built and the test or run that covers it. Figures come from
+transistors at tt unless stated, with the capacitor array extracted from its layout and the other
+blocks on the schematic, from the runs named in the README's table of results.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +163,9 @@ tt unless stated, from the runs named in the README's table of results.
      - minor
      - Plate lines carry 20 fF each. Switch legs are fingers of one width, and the VREFN leg
        lengthens below S = 1. Known-answer tests of the block run's signs, the settling reference, the supply
-       mean and the step windows.
+       mean and the step windows. The array is drawn (layout/cdac_array.tcl): its own estimates
+       are gone, every bench simulates its extraction, and the block run gives each unit its
+       extracted wiring.
      - refsw3 bench (row switch_match, R_on x C spread over S = 1 to 16 within 10%, trim bits
        printed); pytest.
    * - D1

@@ -176,13 +176,13 @@ extract` or `signoff run signoff/cdac_array.toml`, C only).
   plate of MSB_P[12] and of MSB_P[15]. The linearity bench on that array missed step_model at
   ff (0.17% against 0.1%; loss_32 0.26%), because unit 15 is in its steps. The tracks beside the
   bridge's now leave one track free; the largest such coupling is 0.53 fF, across the sides.
-- The MSB/LSB ratio of the array alone (row cdac_ratio) with the schematic's dummy (21 units and
+- The MSB/LSB ratio of the array alone (row msb_lsb_ratio of signoff/cdac_array.toml) with the schematic's dummy (21 units and
   5 C/8) was -0.09 / +0.41 / -0.53% at tt / ss / ff. The kit's MIM model widens every cap by
   sw_cap_mim_dw (0.15 um at tt, 0.245 um with cap high, 0.055 um with cap low), so a C/8 square
   moves by +22% and -19% where a unit moves by +15% and -14%; the LSB-side node holds 8.5C of
   such squares. Its wiring (about 175 fF, which does not follow the MIM) moves the ratio the
   other way, but less. The schematic without any wiring spreads 1.6% over the corners (-2.31 /
-  -1.50 / -3.13%, `signoff sim signoff/cdac_array.toml ratio --schematic`). A model of the node's
+  -1.50 / -3.13%, `signoff sim signoff/cdac_array.toml array --schematic`). A model of the node's
   capacitance per corner (area, edge bias and fixed wiring, fitted to that extraction) showed
   that one large square, which follows the edge bias least, balances both: the dummy is now 11
   units, 5 C/8 and one square of SD um. SD = 17.7 gave +1.46 / +1.42 / +1.62%, 16.7 gave
