@@ -78,6 +78,11 @@ build/model/hebsplit_model.vvp: model/hebsplit_model.sv
 	@mkdir -p build/model
 	iverilog -g2012 -o $@ $<
 
+# the controller's testbench and reset test, failing on any mismatch or unknown bit
+.PHONY: logic
+logic:
+	python3 benches/logic.py --check
+
 # the trim bench's shell loads its words from a file mid-run
 build/logic/hebsplit_trim.vvp: rtl/hebsplit_ctrl.sv benches/trim_loader.sv
 	@mkdir -p build/logic
