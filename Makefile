@@ -82,3 +82,9 @@ build/model/hebsplit_model.vvp: model/hebsplit_model.sv
 build/logic/hebsplit_trim.vvp: rtl/hebsplit_ctrl.sv benches/trim_loader.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -s hebsplit_ctrl_trim -o $@ $^
+
+# LOGIC FLOW
+# The stock ORFS flow of hebsplit_ctrl into build/flow, about 4 minutes on 2 cores
+.PHONY: flow
+flow:
+	python3 benches/flow.py

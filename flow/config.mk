@@ -1,0 +1,26 @@
+export DESIGN_NAME = hebsplit_ctrl
+export PLATFORM    = sky130hd
+
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
+
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/hebsplit_ctrl.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_DIR)/hebsplit_ctrl.sdc
+
+# CORNERS
+# The kit has no views at the macro's own ends (ss, 1.62 V, -40 C and ff, 1.98 V, 85 C), so we
+# take its usual pair: ss at 1.60 V and 100 C, and ff at 1.95 V and -40 C.
+LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# FLOORPLAN
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.55
+export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
+
+# REPORTS
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/report.tcl

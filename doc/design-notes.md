@@ -213,6 +213,20 @@ extract` or `signoff run signoff/cdac_array.toml`, C only).
   (-165 mV peak) before the benches were run again.
 - `<` and `>` in a `.control` block are file redirections; comparisons use `lt` and `gt`.
 
+## Logic flow
+
+- The first routed run of flow/run.sh read -24.3 ns of setup slack at the slow corner, on CF_RST.
+  CF_RST is CLK low gated by RF_OFF, so the timer launched it from the falling edge and held it to
+  the output budget of the rising edge. The SDC now gives CF_RST the same budget from the falling
+  edge and drops the checks between the two edges, which reach CF_RST alone because no register
+  uses the falling edge.
+- RF_OFF meets 1.66 pF of Rf switch gate. Held to the plates' output budget, the repair after the
+  clock tree upsized its output buffer to a clkbuf_16, whose limit at the slow corner is 1.0 pF,
+  and left a 2.45 ns edge against its 1.5 ns limit and -2.3 ns of slack. RF_OFF only has to settle
+  before CF_RST first closes Cf's reset at the falling edge, and its output delay now says so. It
+  is driven by a buf_8 with a 4.0 ns edge at the slow corner, inside that cell's limit, and the
+  flow has no slew or capacitance violation (`make flow`).
+
 ## Runs outside signoff
 
 - `make trim` started ngspice without the start-up file that signoff gives every SKY130 run,
