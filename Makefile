@@ -40,6 +40,18 @@ trim-skew: trim_nominal.hex trim_skew.hex
 settle: build
 	signoff sim signoff/hebsplit.toml settle --corner $(CORNER)
 
+# The model's DNL and INL over 200 mismatch draws at tt, every code, before and after the trim rule,
+# with its plot for the docs (doc/model_inl.png). The block runs take most of its 9 CPU minutes.
+.PHONY: model-inl model-inl-offsets
+model-inl: build
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 benches/model_inl.py --standalone --curves build/model_inl/curves.txt
+	python3 benches/plot_model_inl.py build/model_inl/curves.txt doc/model_inl.png
+
+# Review case R5: the same sweep with LSBN's total offset by -1 to +1%, and with the bridge at +3 and -3 sigma
+model-inl-offsets: build
+	python3 benches/model_inl.py --standalone --offsets
+
 # The capacitor array: draw it (Magic, with its DRC), then LVS against the xschem netlist and
 # extraction of capacitance (signoff extract), and the PNG of the layout for the docs.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

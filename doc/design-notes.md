@@ -266,6 +266,60 @@ extract` or `signoff run signoff/cdac_array.toml`, C only).
   edge, which in the compression run carried a few uV of clock feedthrough into each window
   (Charge linearity); whether that is the cause here was not checked.
 
+## Model linearity
+
+The model_inl bench runs the real-number model on all 1024 codes for 200 mismatch draws of the
+array at tt. The model's parameters come from the block runs at the corner (held-node charges with
+the trim bits stepped, then k_step and bank_ratio from the compression run). Every MIM of the
+extracted array is drawn on its own with the kit's sigma of 0.47% um over the square root of its
+area widened by 0.15 um each way, which gives 0.083% for a unit, 0.235% for a C/8 square and 0.059%
+for the two-unit bridge. Each charge of the model is its block-run figure moved by its drawn
+capacitance, and an LSB or trim bit also by its side's bridge divider (the bridge against
+everything on LSBN, the extracted wiring included). The model runs the trim sequence, the rule of
+the production trim gives the words, and a second model run gives the table with the words loaded.
+DNL and INL are taken against the line through codes 0 and 1023, so INL is the running sum of DNL.
+That figure reads higher than INL against a best-fit line, which is printed beside it.
+
+| Figure | Worst of 200 draws |
+|---|---|
+| DNL after trim (dnl_lsb) | 0.245 LSB |
+| INL after trim (inl_lsb) | 0.198 LSB |
+| INL before trim (inl_raw_lsb) | 0.497 LSB |
+| INL after trim, best-fit line (inl_fit_lsb) | 0.134 LSB |
+| Saturated words | none, words from 28 to 32 |
+
+These figures are from the model, with the array extracted and the other blocks as schematics
+(`signoff sim signoff/hebsplit.toml model_inl --corner tt`, 8.4 CPU minutes, nearly all of it in
+the block runs). `make model-inl` gives the same figures and doc/model_inl.png.
+
+- Without any draw the model already reads 0.36 LSB of INL before trim, most of it from the
+  spread of the units' extracted wiring, and 0.09 LSB with every unit at their mean (scratch runs
+  of the model on the same block-run parameters).
+- The rule takes the mean transition error out of the words, so that error stays at every
+  transition after trim. It is +0.097 LSB at tt, from the block run's MSB/LSB ratio together with
+  the LSB side's ratio into the TIA (bank_ratio).
+
+### Review case R5
+
+The same sweep with LSBN's total capacitance offset, and with both bridges moved by three of their
+own sigmas on top of their draws (`make model-inl-offsets`, 10.8 CPU minutes):
+
+| Case | DNL after trim | INL after trim | INL before trim | Saturated words | Mean transition error |
+|---|---|---|---|---|---|
+| As drawn | 0.245 | 0.198 | 0.497 | 0 | +0.097 |
+| LSBN -1% | 0.368 | 0.281 | 0.565 | 0 | -0.224 |
+| LSBN -0.5% | 0.210 | 0.179 | 0.520 | 0 | -0.064 |
+| LSBN +0.5% | 0.398 | 0.337 | 0.572 | 0 | +0.257 |
+| LSBN +1% | 0.547 | 0.476 | 0.648 | 0 | +0.418 |
+| Bridge +3 sigma | 0.197 | 0.160 | 0.501 | 0 | +0.045 |
+| Bridge -3 sigma | 0.295 | 0.243 | 0.520 | 0 | +0.150 |
+
+Figures are in LSB, from the model, worst of 200 draws. No word saturates in any case, and the
+words stay between 28 and 32, so the ratio error no longer builds a ramp in the words. At LSBN +1%
+the DNL after trim misses the specification's 0.5 LSB (0.547 LSB), because the rule leaves the mean
+transition error in place and the offset adds to the +0.097 LSB that the array has already.
+Within 0.5% either way every row is met, and the plan holds LSBN to 0.25% after the dummy resize.
+
 ## Cancellation
 
 - cancel_typ and cancel, attempt 1 (cancel bench in the CI run of the first cut): 41.5 dB at
