@@ -24,11 +24,11 @@ blocks on the schematic, from the runs named in the README's table of results.
      - Rf 2.5 kOhm of res_high_po and Cf 1.2 pF of MIM: 3.00 ns at tt, 3.72 ns at ss and
        2.35 ns at ff (loop bench network).
      - settle bench at every corner, and in the crossings configuration at ff, 85 C, 1.62 V
-       with res and cap high, where Rf x Cf is largest: 40.9 ns in the CI run.
+       with res and cap high, where Rf x Cf is largest: 43.2 ns in the CI run.
    * - R2
      - A 50 deg margin rings, so a step reaches 0.1% late.
      - serious
-     - Miller capacitor with nulling resistor, margin 66.6 deg at ss with the maximum load and
+     - Miller capacitor with nulling resistor, margin 65.9 deg at ss with the maximum load and
        the trim-mode switch in the network (CI run).
      - loop bench at every corner, with and without the load; settle bench.
    * - R3
@@ -48,32 +48,37 @@ blocks on the schematic, from the runs named in the README's table of results.
      - array bench prints d_ns, d_up_ns and d_down_ns. tests/test_bench.py shows that codes
        computed without the delay lose the depth (under 45 dB). The model_match bench prints
        phase_err_zero_delay_deg, the model's phase with d forced to 0, beside phase_err_deg at
-       every corner: 0.39, 0.58 and 0.33 deg against 0.017, 0.015 and 0.018 deg at tt, ss and
+       every corner: 0.40, 0.60 and 0.33 deg against 0.017, 0.017 and 0.017 deg at tt, ss and
        ff in the CI run.
    * - R5
      - Trim words that accumulate every error carry the ratio error as a ramp and saturate.
      - serious
      - The mean transition error is taken out before the words are accumulated, with all words
        held at 32 while the levels are measured.
-     - tests/test_measure.py (mean taken out, saturation both ways). The model_inl sweep with
-       offset LSBN totals comes with the model's linearity rows and is open.
+     - tests/test_measure.py (mean taken out, saturation both ways). `make model-inl-offsets`
+       (model, 200 draws at tt): no word saturates with LSBN's total 1% low or high or the bridge
+       3 sigma off, and every row holds within +-0.5%. With LSBN 1% high the DNL after trim is
+       0.547 LSB against 0.5, listed (design notes, Model linearity).
    * - R6
      - MIM corners scale the parts of LSBN apart, so the ratio leaves 1% at a corner.
      - serious
-     - The dummy is drawn as 21 units and 5 C/8 squares, with 1.5C of LSBN wiring carried as an
-       estimate.
-     - array bench at every corner on the schematic. The extracted array is not drawn yet.
+     - The kit's MIM edge bias moves the C/8 squares more than the units, and LSBN's wiring does
+       not follow the MIM at all. The dummy is 11 units, 5 C/8 squares and one 16.8 um square,
+       whose small edge share balances the two, sized from the extraction.
+     - Row msb_lsb_ratio of signoff/cdac_array.toml on the extracted array alone, within 0.25%
+       at every corner (-0.11, -0.10 and -0.00% on the P side). With the first dummy (21 units
+       and 5 C/8) it read -0.09, +0.41 and -0.53% (design notes, Capacitor array layout).
    * - R7
      - Sampling the trim steps on the tail turns driver skew into DNL.
      - serious
      - Switch legs are S fingers of one width, so R_on x C matches within 4% from S = 1 to 16
        at every corner. The trim holds each step on Cf in trim mode and samples it 20 ns after
        the edge, so skew only moves the charge's arrival.
-     - refsw3 bench, row switch_match. trim bench on three mismatch seeds at tt (0.122, 0.133
-       and 0.105 LSB in the CI run). Open: in scratch runs on the earlier amplifier the nominal
-       array trimmed to words 29 to 32 rather than 32 +- 1, and 100 ps on the LSB-bank drivers
-       moved words by up to 2 codes, from the reference bounce reaching the mixer (design
-       notes, Production trim).
+     - refsw3 bench, row switch_match. trim bench on three mismatch seeds at tt (0.116, 0.128
+       and 0.101 LSB in the CI run). Open: `make -j2 trim-skew` on the extracted array trims the
+       array without mismatch to words 23 to 32 rather than 32 +- 1, and 100 ps on the LSB-bank
+       drivers moves words by up to 4 codes, from the layout's wiring gradient and the reference
+       bounce reaching the mixer (design notes, Production trim).
    * - R8
      - A long tail makes the trim run past the CI aim.
      - serious
@@ -176,7 +181,8 @@ blocks on the schematic, from the runs named in the README's table of results.
        sampled 20 ns after the edge less the reset level and the mean null step. The Rf switch
        is 3.6% of Rf at ss rather than 2%, because its gate area on the summing node cost
        settling.
-     - trim bench on three mismatch seeds; the nominal array trims to 32 +- 1.
+     - trim bench on three mismatch seeds. The nominal array's trim (`make trim-nominal`) gives
+       words 23 to 32, not 32 +- 1 (R7).
    * - D2
      - A model with the DC gain and one closed-loop time constant misplaces the phase at the
        tone by 0.3 to 0.5 deg.
@@ -184,7 +190,7 @@ blocks on the schematic, from the runs named in the README's table of results.
      - Not built yet: the model carries charges, d, k_step and bank_ratio, and model_match
        still takes the TIA from an .ac reference of the transistors. The model's own response
        with A(s) from the loop run comes with the model's rows.
-     - model_match at every corner (phase error 0.017, 0.015 and 0.018 deg in the CI run, with
+     - model_match at every corner (phase error 0.017, 0.017 and 0.017 deg in the CI run, with
        the TIA taken from the transistors).
    * - D3
      - Edges alone cannot cut the loss under 0.1% at ss without breaking settle, and a wider
@@ -199,6 +205,7 @@ blocks on the schematic, from the runs named in the README's table of results.
      - Warm-up cut from 16 to 4 periods, shown from the output (the window's bin moves by under
        -110 dB of the tone once it starts 4 periods after reset). Each run's log holds
        ngspice's account of its time points and iterations. No solver setting passed the
-       accuracy test, so the runs are not yet under 20 CPU minutes (31 for cancel and
-       model_match, 41 for trim under CI's load); CI took 61 minutes.
+       accuracy test, so the runs are not yet under 20 CPU minutes (28 to 35 for cancel and
+       model_match, 38 to 47 for trim under CI's load, array extracted); CI took 69 and 78
+       minutes (README). Open.
      - CPU time of each bench printed as cpu_s; CI's wall time in the closing note.

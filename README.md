@@ -28,38 +28,45 @@ doc/design-notes.md.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with the
-kit's combined models and reltol 1e-4, in the clean-clone CI run of `bash .ci/run` at commit
-83069de (its spec/values.csv and each bench's log). Rows of the specification that are not met
+Every figure below is from transistors, with the capacitor array extracted from its layout
+(capacitance only) and the other blocks on the schematic, simulated in ngspice with the kit's
+combined models and reltol 1e-4, in the clean-clone CI run of `bash .ci/run` at commit bb4e0f6
+(its spec/values.csv and each bench's log). The model rows come from the real-number model and
+the logic rows from Icarus and the stock OpenROAD flow. Rows of the specification that are not met
 or not built yet stand in signoff/pending, which CI prints.
 
 | Row (bench) | Limit | tt | ss | ff | CPU per run at tt |
 |---|---|---|---|---|---|
 | dc_gain (loop) | >= 70 dB | 79.5 | 77.5 | 79.0 | under 5 s |
-| phase_margin (loop), worse of no load and 2 pF / 20 kOhm | >= 45 deg | 62.4 | 66.6 | 58.0 | (same run) |
+| phase_margin (loop), worse of no load and 2 pF / 20 kOhm | >= 45 deg | 61.8 | 65.9 | 57.4 | (same run) |
 | cmfb_pm (cmfb) | >= 45 deg | 57.7 | 60.2 | 55.4 | under 5 s |
-| startup (startup), ramp 10 ns / 10 us | <= 10 us | 0.25 / 0.00002 | 0.25 / 0.0003 | 0.25 / 0.0015 | under 15 s |
-| settle (settle), 128-LSB step | <= 45 ns | 32.4 | 39.3 | 25.1 | 219 s |
-| msb_lsb_ratio (array) | <= 1 % | 0.04 | 0.26 | -0.25 | 293 s |
-| d, clock to charge centroid (array) | | 1.33 ns | 2.02 ns | 1.11 ns | (same run) |
-| power (power) | <= 6 mW | 3.96 | | | 419 s |
-| cancel_typ, cancel, cancel_50 (cancel) | >= 46 dB tt, >= 40 dB, 50 dB stretch | 71.1 | 60.6 | 56.3 | 1883 s |
-| model_gain (model_match) | <= 0.3 % | 0.04 | 0.10 | 0.16 | 1864 s |
-| model_phase (model_match) | <= 0.2 deg | 0.017 | 0.015 | 0.018 | (same run) |
-| msb_dnl (trim), three mismatch seeds at tt | <= 0.5 LSB | 0.122, 0.133, 0.105 | | | 2474 to 2550 s |
-| charge_loss_typ, charge_loss (linearity), 128 against 16 LSB | <= 0.25 % tt, <= 0.5 % | 0.12 | 0.18 | 0.05 | 425 s |
-| step_model (linearity), model against transistors, 16 to 128 LSB | <= 0.1 % | 0.027 | 0.012 | 0.011 | (same run) |
+| startup (startup), ramp 10 ns / 10 us | <= 10 us | 0.25 / 0.0008 | 0.25 / 0.0006 | 0.25 / 0.0013 | under 15 s |
+| settle (settle), 128-LSB step | <= 45 ns | 33.6 | 42.3 | 23.4 | 196 s |
+| msb_lsb_ratio (array) | <= 1 % | -0.09 | -0.20 | -0.17 | 339 s |
+| d, clock to charge centroid (array) | | 1.35 ns | 2.07 ns | 1.11 ns | (same run) |
+| power (power) | <= 6 mW | 3.96 | | | 471 s |
+| cancel_typ, cancel, cancel_50 (cancel) | >= 46 dB tt, >= 40 dB, 50 dB stretch | 67.5 | 59.6 | 58.9 | 2075 s |
+| model_gain (model_match) | <= 0.3 % | 0.05 | 0.11 | 0.11 | 2031 s |
+| model_phase (model_match) | <= 0.2 deg | 0.017 | 0.017 | 0.017 | (same run) |
+| msb_dnl (trim), three mismatch seeds at tt | <= 0.5 LSB | 0.116, 0.128, 0.101 | | | 2769 to 2837 s |
+| charge_loss_typ, charge_loss (linearity), 128 against 16 LSB | <= 0.25 % tt, <= 0.5 % | 0.18 | 0.14 | 0.07 | 459 s |
+| step_model (linearity), model against transistors, 16 to 128 LSB | <= 0.1 % | 0.047 | 0.058 | 0.018 | (same run) |
 | switch_match (refsw3), R_on x C spread, S = 1 to 16 | <= 10 % | 0.001 | 3.97 | 1.09 | under 5 s |
-| model_dnl, model_inl, model_inl_raw (model_inl) | | not built | | | |
-| logic_bench, logic_reset, flow rows | | not built | | | |
+| model_dnl, model_inl, model_inl_raw (model_inl), 200 draws at tt | <= 0.5, 1, 1 LSB | 0.245, 0.198, 0.497 | | | 660 s |
+| logic_bench, logic_reset (logic) | 0, 0 | 0, 0 | | | 3 s |
+| flow_violations, flow_setup, flow_hold (flow), slow and fast with 5% derate | 0, >= 0, >= 0 ns | 0, 0.060, 0.114 | | | 360 s (366 s wall on 2 threads) |
 
 charge_loss_typ, charge_loss, step_model and switch_match are rows of the project's own (the plan's
 budgets), not the specification's. The cancel bench also prints the depth on a window 2 ns later
-(71.08, 60.63 and 56.26 dB), and model_match the phase error with the delay d forced to 0 (0.39,
-0.58 and 0.33 deg). The CI run took 3648 s of wall time on 8 cores. The CPU time is that of the simulator and model runs of one bench at tt
-under CI's load, as the command benches print it (cpu_s). Every row is on the schematic because
-the array is not drawn yet, so no row is signed off as the specification states it (array
-extracted).
+(67.53, 59.63 and 58.89 dB), and model_match the phase error with the delay d forced to 0 (0.40,
+0.60 and 0.33 deg). The trim words came out from 22 to 32 on the three seeds, none saturated. The
+CPU time is that of the simulator and model runs of one bench at tt under CI's load, as the
+command benches print it (cpu_s). signoff ended SIGNOFF PASS on all three configurations.
+
+The array alone (signoff/cdac_array.toml: KLayout and Magic DRC, LVS against the xschem netlist,
+extraction) holds one MSB unit to 32 LSBs within 0.25% at every corner: -0.11, -0.10 and -0.00%
+at tt, ss and ff (P side; N side +0.05, +0.03 and +0.18%). Its layout is
+doc/cdac_array_layout.png.
 
 The crossings configuration (signoff/crossings.toml) holds the amplifier and the switches at the
 corners that the specification's ranges allow beside the locked ones, at the specification's
@@ -68,18 +75,19 @@ limits, from the same CI run:
 | Row | Limit | ss, 1.62 V, -40 C, fast passives | ff, 1.62 V, 85 C, fast passives | ff, 1.62 V, 85 C, slow passives |
 |---|---|---|---|---|
 | cross_dc_gain | >= 70 dB | 78.2 | 72.6 | 76.3 |
-| cross_phase_margin | >= 45 deg | 58.6 | 56.4 | 65.2 |
-| cross_cmfb_pm | >= 45 deg | 51.5 | 56.0 | 63.3 |
+| cross_phase_margin | >= 45 deg | 57.9 | 55.8 | 64.6 |
+| cross_cmfb_pm | >= 45 deg | 51.6 | 56.0 | 63.3 |
 | cross_startup, ramp 10 ns | <= 10 us | 0.22 | 0.26 | 0.30 |
-| cross_settle | <= 45 ns | 28.6 | 26.4 | 40.9 |
+| cross_settle | <= 45 ns | 24.9 | 27.5 | 43.2 |
 | cross_out_cm | within 30 mV | -21.3 | -24.9 | -0.5 |
 | cross_switch_match | <= 10 % | 3.97 | 2.06 | 2.06 |
 
 ## Running it
 
-The project needs ngspice, xschem, Magic, Netgen, Icarus Verilog, Python 3 with NumPy and pytest
-(and KLayout's Python module for the layout's picture), the SKY130 kit under $PDK_ROOT, and
-`signoff`, the project's sign-off command. Only a `signoff run` whose last
+The project needs ngspice, xschem, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with the
+OpenROAD flow scripts in $FLOW_HOME, KLayout, Python 3 with NumPy and pytest (matplotlib and
+KLayout's Python module for the pictures), the SKY130 kit under $PDK_ROOT, and `signoff`, the
+project's sign-off command. Only a `signoff run` whose last
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending list.
 
 | Command | What it does |
@@ -88,7 +96,11 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the p
 | `make layout` | draws the capacitor array (layout/cdac_array.tcl in Magic, with Magic's DRC), runs LVS against the xschem netlist and extraction of capacitance (`signoff extract`), and redraws doc/cdac_array_layout.png; under a minute |
 | `make sim CORNER=tt` | runs the whole macro on transistors with model-compensated codes and prints the tone-bin cancellation (the cancel bench); about 30 CPU minutes |
 | `make trim SEED=7` | runs the production trim in trim mode and its recheck on mismatch instance 7 in one ngspice run, writing trim_seed7.hex; about 40 CPU minutes |
-| `make settle CORNER=ss` | simulates the settling of a 128-LSB step against the ideal response; about 4 CPU minutes |
-| `make test` | the CI run: `signoff run` on every configuration in signoff/, pytest, then the pending list; 61 minutes on 8 cores |
+| `make settle CORNER=ss` | simulates the settling of a 128-LSB step on the extracted array against the ideal response; about 4 CPU minutes |
+| `make -j2 trim-skew` | the trim's own checks: the array without mismatch (trim_nominal.hex, also `make trim-nominal`) and the same with 100 ps on the LSB bank's drivers, patched into a copy, then the largest change of a word; about 40 CPU minutes each |
+| `make model-inl` | the model's DNL and INL over 200 mismatch draws at tt, and doc/model_inl.png; about 9 CPU minutes. `make model-inl-offsets` runs the same with LSBN's total and the bridge offset |
+| `make logic` | the controller's self-checking testbench and reset test in Icarus; seconds |
+| `make flow` | the controller through the stock OpenROAD flow on sky130hd, slow and fast corners; about 5 minutes |
+| `make test` | the CI run: `signoff run` on every configuration in signoff/, pytest, then the pending list; 78 minutes on 8 cores in the run above, with two trim runs of `make trim-skew` beside it for most of that time, and 69 minutes before the logic's, the flow's and the model's benches were added |
 
 CI runs `bash .ci/run`, which installs what it uses and calls `make test`.

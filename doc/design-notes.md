@@ -212,6 +212,14 @@ extract` or `signoff run signoff/cdac_array.toml`, C only).
   0 and 63. The macro's supply port is now VPWR, and a short run showed the 128-LSB step
   (-165 mV peak) before the benches were run again.
 - `<` and `>` in a `.control` block are file redirections; comparisons use `lt` and `gt`.
+- The logic bench (benches/logic_tb.sv, `make logic`) checks the controller against a reference
+  model of its own, 64168 checks with failures = 0, and the reset test finds no unknown output
+  bit from the first edge after RST_N falls. Three behaviours are checked as built and are not
+  written in the plan: codes, writes and PARK take effect from the third rising edge after
+  RST_N rises (the datasheet states it), RF_OFF clears while RST_N is low but follows TRIM_MODE
+  while parked, and CF_RST is a gate after the register (RF_OFF and not CLK) rather than a
+  register output. The bench drives the RTL itself, so a slip in the cosimulation shell
+  rtl/hebsplit_ctrl_cosim.sv would not show there.
 
 ## Logic flow
 
@@ -267,14 +275,29 @@ extract` or `signoff run signoff/cdac_array.toml`, C only).
   that size (240 um PMOS, 10 um NMOS), about 100 Ohm or 3.6% of Rf at ss, in place of the plan's
   2%. R_on adds to Rf in every run and scales the tone and the replica alike, and the settle
   bench's ideal network carries it.
-- Open: without mismatch the words come out from 29 to 32 rather than 32 +- 1, and 100 ps added
-  to the LSB-bank drivers moves words by up to 2 codes (scratch runs at tt on the first
-  amplifier, stopped once the words existed, so without their recheck). Short decks put the
+- Open, on the schematic before the array was drawn: without mismatch the words came out from
+  29 to 32 rather than 32 +- 1, and 100 ps added to the LSB-bank drivers moved words by up to 2
+  codes (scratch runs at tt on the first amplifier, stopped once the words existed, so without
+  their recheck). Short decks put the
   level ramp of 0.064 LSB between transitions 1 and 31 on the reference bounce again: with 1 mOhm
   references it is -0.003 LSB. In trim mode the bounce's glitch on the summing node loses
   charge into the mixer's 5 kOhm (0.78 mV ns, which is 0.062 LSB). The mixer is there in normal
   operation too, so the words correct a real loss. The cure is outside the trim: local
   decoupling of VREFP and VREFN, or a bank whose top node does not float.
+- R7 and the skew case on the extracted array (`make -j2 trim-skew`, tt without mismatch, 2879
+  and 2921 CPU s): the nominal array trims to words 31 down to 23 at level 14 and back up to 32
+  (DNL 0.220 LSB before trim, 0.089 after), and with 100 ps added to the LSB bank's drivers
+  (tests/cases/lsb_skew.patch) the words run from 26 to 32 and move by up to 4 codes (DNL 0.129
+  before, 0.135 after). Both miss (32 +- 1, and one code). The transition errors
+  fall from +0.09 to -0.22 LSB over the levels (a slope of -0.009 LSB a level), and the steps on
+  that line follow each unit's extracted wiring (the units with 0.45 fF less wiring read
+  -0.15 LSB). The thermometer takes the units from the centre out, and the outer units carry
+  less wiring, so the layout's gradient adds to the reference bounce's ramp, and the words
+  accumulate both. The skew changes the ramp's slope to -0.005 LSB a level: the glitch on the
+  summing node, and so the charge that the mixer's 5 kOhm takes from it, depends on how the MSB
+  unit's charge and the bank's arrive together. Not tried yet: a thermometer order that
+  alternates inner and outer units, which would keep the wiring's share from accumulating.
+  The trim corrects both in use (msb_dnl stays within 0.13 LSB on the three seeds).
 - The normal-mode integral of each step, kept as a cross-check, reads 0.1 to 0.3 LSB more DNL
   than the held samples, rising over the levels. It subtracts a level read 1 ns before each
   edge, which in the compression run carried a few uV of clock feedthrough into each window
@@ -378,3 +401,13 @@ Within 0.5% either way every row is met, and the plan holds LSBN to 0.25% after 
 - Open: under CI's load the long transients still take 31 CPU minutes (cancel, model_match at
   tt) and 41 to 42 (trim, each seed) against 20, and the clean-clone CI run took 61 minutes on
   8 cores. The compression run added to cancel and model_match costs about 7 of those minutes.
+- With the array extracted, the clean-clone CI run at a3551e8 took 4167 s (69 minutes), with
+  three other jobs of up to 2 cores each on the machine. At tt the runs took 1718 s (cancel),
+  1642 s (model_match) and 2268 to 2311 s (trim, each seed) of CPU. signoff starts the benches in
+  the order of their rows, so model_match, queued behind array, started 13 to 39 minutes into the
+  hebsplit run, and its ff run alone held the last 15 minutes. Nine long transients on 8 cores
+  cannot all start at once, so the wall time stays above an hour until each of them is shorter.
+- The clean-clone CI run at bb4e0f6, which adds the logic bench, the flow (366 s on 2 threads)
+  and model_inl (660 CPU s), took 4666 s (78 minutes), with the two 48-minute trim runs of
+  `make -j2 trim-skew` on the machine for most of it. Under that load cancel took 2075 s,
+  model_match 2031 s and trim 2769 to 2837 s of CPU at tt.
