@@ -3,20 +3,6 @@
 import bench
 
 
-def wiring(netlist, net):
-    """Capacitance of the extracted wiring on one net of cdac_array: its C elements, in F."""
-    total, inside = 0.0, False
-    for line in open(netlist):
-        words = line.split()
-        if words[:2] == [".subckt", "cdac_array"]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            return total
-        elif inside and words and words[0][0] in "Cc" and net in words[1:3]:
-            total += bench.spice_value(words[3])
-    raise bench.BenchError(f"no cdac_array in {netlist}")
-
-
 def main():
     corner = bench.Corner()
     params = bench.characterise(corner, trim=True)
@@ -31,8 +17,9 @@ def main():
     print(f"d_up_ns = {params['d_up_ns']:.4f}")
     print(f"d_down_ns = {params['d_down_ns']:.4f}")
     print(f"ratio_err_pct = {100 * (params['q_msb0'] / (32 * lsb) - 1):.4f}")
+    wires = bench.array_wiring(corner.netlist)
     for side in "PN":
-        print(f"lsbn_{side.lower()}_wiring_ff = {1e15 * wiring(corner.netlist, 'LSBN_' + side):.2f}")
+        print(f"lsbn_{side.lower()}_wiring_ff = {1e15 * bench.net_wiring(wires, 'LSBN_' + side):.2f}")
     bench.print_cpu()
 
 

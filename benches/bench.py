@@ -359,13 +359,10 @@ def group_charges(steps, charges):
     return measured
 
 
-def unit_wiring(netlist):
-    """Each MSB unit's extracted wiring capacitance into the summing nodes, differential, in F.
+def array_wiring(netlist):
+    """The extracted wiring of cdac_array: capacitance in F by its pair of nets (upper case).
 
-    For unit k: its P plate's wiring to TOP_P less that to TOP_N, the same for its N plate, and
-    1/32 of the like difference to the LSB-side nodes, which reach the summing node through the
-    bridge. The MIM itself is alike in every unit and is not counted. A cdac_array without wiring
-    (the schematic) gives zeros; a netlist without cdac_array is an error.
+    A cdac_array without wiring (the schematic) gives none; a netlist without it is an error.
     """
     wires, inside, found = {}, False, False
     for line in open(netlist):
@@ -375,10 +372,27 @@ def unit_wiring(netlist):
         elif inside and words[:1] == [".ends"]:
             inside = False
         elif inside and len(words) >= 4 and words[0][0] in "Cc":
-            key = frozenset(words[1:3])
+            key = frozenset(word.upper() for word in words[1:3])
             wires[key] = wires.get(key, 0.0) + spice_value(words[3])
     if not found:
         raise BenchError(f"no cdac_array in {netlist}")
+    return wires
+
+
+def net_wiring(wires, net):
+    """All of the array's wiring capacitance on one net, in F."""
+    return sum(value for key, value in wires.items() if net in key)
+
+
+def unit_wiring(netlist):
+    """Each MSB unit's extracted wiring capacitance into the summing nodes, differential, in F.
+
+    For unit k: its P plate's wiring to TOP_P less that to TOP_N, the same for its N plate, and
+    1/32 of the like difference to the LSB-side nodes, which reach the summing node through the
+    bridge. The MIM itself is alike in every unit and is not counted. A cdac_array without wiring
+    (the schematic) gives zeros; a netlist without cdac_array is an error.
+    """
+    wires = array_wiring(netlist)
 
     def wire(a, b):
         return wires.get(frozenset((a, b)), 0.0)

@@ -49,27 +49,21 @@ class Array:
 
     def __init__(self, netlist):
         self.sizes, self.groups = [], []
-        wires = {}
-        inside = found = False
+        wires = bench.array_wiring(netlist)
+        inside = False
         for line in open(netlist):
             words = line.split()
             if words[:2] == [".subckt", "cdac_array"]:
-                inside = found = True
+                inside = True
             elif inside and words[:1] == [".ends"]:
                 inside = False
             elif inside and len(words) >= 4 and words[0][0] in "Xx" and words[3].lower() == MIM_MODEL:
                 self._add_mim(words)
-            elif inside and len(words) >= 4 and words[0][0] in "Cc":
-                key = frozenset(word.upper() for word in words[1:3])
-                wires[key] = wires.get(key, 0.0) + bench.spice_value(words[3])
-        if not found:
-            raise bench.BenchError(f"no cdac_array in {netlist}")
         self.sizes = np.array(self.sizes, dtype=float)
         self.sigma = np.array([mim_sigma(width, length) for width, length in self.sizes])
 
         self.wires = wires
-        self.lsbn_wiring = {side: sum(value for key, value in wires.items() if f"LSBN_{side}" in key)
-                            for side in SIDES}
+        self.lsbn_wiring = {side: bench.net_wiring(wires, f"LSBN_{side}") for side in SIDES}
         self._index()
 
     def wire(self, first, second):

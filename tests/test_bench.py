@@ -158,23 +158,19 @@ def test_a_deck_elsewhere_does_not_read_it(tmp_path, monkeypatch):
     assert "behaviour = hsa" not in (corner.folder / "plain.log").read_text()
 
 
-def test_the_array_bench_sums_the_extracted_wiring_of_one_net(tmp_path):
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("array_bench", pathlib.Path(bench.__file__).with_name("array.py"))
-    array_bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(array_bench)
+def test_the_wiring_of_one_net_is_summed_from_the_extracted_array(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt ota A B\nC1 A B 1p\n.ends\n"
                        ".subckt cdac_array TOP_P LSBN_P VSS\n"
                        "X0 TOP_P LSBN_P sky130_fd_pr__cap_mim_m3_1 l=5.5 w=5.5\n"
                        "Cw0 LSBN_P VSS 3e-14\nCw1 TOP_P LSBN_P 2f\nCw2 TOP_P VSS 5e-14\n.ends\n")
-    assert array_bench.wiring(str(netlist), "LSBN_P") == pytest.approx(32e-15)
+    assert bench.net_wiring(bench.array_wiring(str(netlist)), "LSBN_P") == pytest.approx(32e-15)
     assert bench.spice_value("1.2p") == pytest.approx(1.2e-12)
     with pytest.raises(bench.BenchError):
         bench.spice_value("x1")
     (tmp_path / "other.spice").write_text(".subckt ota A B\nC1 A B 1p\n.ends\n")
     with pytest.raises(bench.BenchError):
-        array_bench.wiring(str(tmp_path / "other.spice"), "LSBN_P")
+        bench.array_wiring(str(tmp_path / "other.spice"))
 
 
 def test_each_unit_takes_its_own_wiring_into_the_summing_nodes(tmp_path):
