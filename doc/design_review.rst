@@ -111,8 +111,10 @@ blocks on the schematic, from the runs named in the README's table of results.
      - The register's clock-to-output is set to 350 ps in the cosimulation and the plate
        drivers are kit buffers at transistor level, so d includes them. The delay does not
        follow the corner.
-     - Open until the flow exists: the routed clock-to-output delays and their spread come with
-       the flow bench.
+     - The flow bench writes every UP/DN clock-to-output of the routed netlist at the slow and
+       fast corners (build/flow/launch_delays.json) and prints launch_spread_ns: 0.25 ns at
+       slow, 0.12 ns at fast. Open: the delays are not yet applied in the transients, and the
+       bench does not yet fail on a spread over 0.1 ns, which it would.
    * - S3
      - Start-up can pass on the bias while the TIA is latched with both outputs low.
      - serious
