@@ -20,6 +20,8 @@ TONE_BIN = 5
 WINDOW = 128
 TONE = TONE_BIN / (WINDOW * PERIOD)
 REFERENCES = {"vrefp": 1.25, "vcm": 0.9, "vrefn": 0.55}
+MIXER_R = 5e3                 # mixer source per side, to VCM
+MIXER_C = 0.5e-12
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PROJECT_LEVELS = ["spice/logic.spice", "spice/cdac.spice", "spice/tia.spice", "spice/hebsplit.spice"]
 
@@ -137,12 +139,15 @@ def supplies():
     return "".join(lines)
 
 
+def mixer_load():
+    return (f"rmixp inp vcm {MIXER_R:g}\ncmixp inp vcm {MIXER_C:g}\n"
+            f"rmixn inn vcm {MIXER_R:g}\ncmixn inn vcm {MIXER_C:g}\n")
+
+
 def mixer(amplitude, phase_deg=0.0):
-    """Tone current per side with its source impedance, 5 kOhm || 0.5 pF to VCM."""
+    """Tone current per side with its source impedance to VCM."""
     return (f"itonep vcm inp sin(0 {amplitude:.6e} {TONE} 0 0 {phase_deg})\n"
-            f"itonen vcm inn sin(0 {-amplitude:.6e} {TONE} 0 0 {phase_deg})\n"
-            "rmixp inp vcm 5k\ncmixp inp vcm 0.5p\n"
-            "rmixn inn vcm 5k\ncmixn inn vcm 0.5p\n")
+            f"itonen vcm inn sin(0 {-amplitude:.6e} {TONE} 0 0 {phase_deg})\n" + mixer_load())
 
 
 def includes(corner, levels=PROJECT_LEVELS, image=None):
@@ -532,16 +537,44 @@ def transient(stop):
 
 MODEL_KEYS = ([f"q_msb{k}" for k in range(31)] + [f"q_lsb{b}" for b in range(5)]
               + [f"q_trim{b}" for b in range(6)] + ["d_ns"])
+TIA_KEYS = ["a0", "wu", "rf", "cf", "csum", "rmix", "cmix"]
 
 
 def write_params(corner, params, name="model_params.txt"):
+    """The model's parameters file. The TIA's go in where the loop run gave them."""
     path = corner.folder / name
     keys = MODEL_KEYS + ["k_step", "bank_ratio"]
     missing = [key for key in keys if key not in params]
     if missing:
         raise BenchError(f"no block run gave {', '.join(missing)}")
-    path.write_text("".join(f"{key} = {params[key]:.9e}\n" for key in keys))
+    tia = [key for key in TIA_KEYS if key in params]
+    if tia and len(tia) != len(TIA_KEYS):
+        raise BenchError(f"the loop run gave only {', '.join(tia)}")
+    path.write_text("".join(f"{key} = {params[key]:.9e}\n" for key in keys + tia))
     return path
+
+
+# TIA FOR THE MODEL
+
+LOOP_FIGURES = ("dc_gain_maxload_db", "gbw_maxload_mhz", "rf_ohm", "cf_pf", "csum_pf")
+
+
+def tia_params(corner):
+    """The amplifier and the summing node at this corner, from the loop run (benches/loop.sp).
+
+    A0 and the unity-gain frequency are the amplifier's into its feedback network with the
+    bench's load, as the macro decks load it; Rf, Cf and the node's capacitance are taken at the tone.
+    """
+    title, body = (ROOT / "benches" / "loop.sp").read_text().split("\n", 1)
+    log = run_deck(corner, "loop", f"{title}\n" + includes(corner, levels=[]) + body)
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", log, re.M))
+    missing = [name for name in LOOP_FIGURES if name not in printed]
+    if missing:
+        raise BenchError(f"the loop run printed no {', '.join(missing)}")
+    value = {name: float(printed[name]) for name in LOOP_FIGURES}
+    return {"a0": 10 ** (value["dc_gain_maxload_db"] / 20), "wu": 2 * np.pi * value["gbw_maxload_mhz"] * 1e6,
+            "rf": value["rf_ohm"], "cf": value["cf_pf"] * 1e-12, "csum": value["csum_pf"] * 1e-12,
+            "rmix": MIXER_R, "cmix": MIXER_C}
 
 
 def model_table(corner, params):
@@ -595,8 +628,7 @@ def tone_reference(corner, code=512):
             + supplies() + parked_code_sources(code) + "vlsbrst lsb_rst 0 0\n"
             + f"xcdac inp inn {ups} {downs} lsb_rst vrefp vcm vrefn vpwr vss cdac\n"
             + "xtia inp inn outp outn vcm vss vss vpwr vss tia\n" + LOAD
-            + "itonep vcm inp dc 0 ac 0.5 -90\nitonen vcm inn dc 0 ac 0.5 90\n"
-            + "rmixp inp vcm 5k\ncmixp inp vcm 0.5p\nrmixn inn vcm 5k\ncmixn inn vcm 0.5p\n"
+            + "itonep vcm inp dc 0 ac 0.5 -90\nitonen vcm inn dc 0 ac 0.5 90\n" + mixer_load()
             + ".control\nset num_threads=1\n"
             + f"ac lin 1 {TONE} {TONE}\n"
             + "print vr(outp,outn) vi(outp,outn)\nquit\n.endc\n.end\n")
@@ -618,41 +650,44 @@ def output_bin(corner, start, name="out.txt"):
                             periods=WINDOW, bin_index=TONE_BIN)
 
 
-def model_steps(corner, params, codes):
-    """Launch times (from the first code's edge) and charges of every step, from the model."""
+def model_replica(corner, params, codes, start, name="model"):
+    """The replica's output bin at the tone from the model, and the model run's CPU time.
+
+    codes[0] is registered at the edge of period RESET_PERIODS, as in the macro decks.
+    """
     image = ROOT / "build" / "model" / "hebsplit_model.vvp"
     if not image.is_file():
         raise BenchError(f"{image} is missing: run make model")
-    path = write_params(corner, params)
-    code_file = corner.folder / "model_codes.txt"
+    path = write_params(corner, params, f"{name}_params.txt")
+    code_file = corner.folder / f"{name}_codes.txt"
     code_file.write_text("".join(f"{int(code)}\n" for code in codes))
-    out = corner.folder / "model_steps.txt"
-    out.unlink(missing_ok=True)
+    steps = corner.folder / f"{name}_steps.txt"
+    tone = corner.folder / f"{name}_tone.txt"
+    tone.unlink(missing_ok=True)
+    before = cpu_children()
     result = subprocess.run(["vvp", "-n", str(image), f"+params={path}", f"+codes={code_file}",
-                             f"+period_ns={PERIOD * 1e9}", f"+out={out}"],
+                             f"+period_ns={PERIOD * 1e9}", f"+out={steps}", f"+tone={tone}",
+                             f"+first_edge_ns={edge_time(RESET_PERIODS) * 1e9:.6f}",
+                             f"+window_start_ns={start * 1e9:.6f}", f"+window_periods={WINDOW}",
+                             f"+tone_bin={TONE_BIN}"],
                             cwd=corner.folder, capture_output=True, text=True)
-    if result.returncode != 0 or not out.is_file():
+    cpu = cpu_children() - before
+    if result.returncode != 0 or not tone.is_file():
         raise BenchError(f"the model failed: {result.stdout[-300:]} {result.stderr[-300:]}")
-    rows = [line.split() for line in out.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    if len(rows) != len(codes) or any(len(row) != 3 for row in rows):
-        raise BenchError("the model wrote an unexpected step file")
-    launch = np.array([float(row[1]) for row in rows]) * 1e-9
-    charge = np.array([float(row[2]) for row in rows])
-    return launch, charge
+    found = dict(re.findall(r"^(\w+) = (\S+)$", tone.read_text(), re.M))
+    if not {"output_re", "output_im"} <= set(found):
+        raise BenchError(f"the model wrote no output at the tone into {tone.name}")
+    return complex(float(found["output_re"]), float(found["output_im"])), cpu
 
 
-def impulse_bin(launch, charge, start):
-    """Bin of a train of charge impulses, the same transform as measure.tone_bin."""
-    window = WINDOW * PERIOD
-    inside = (launch >= start) & (launch < start + window)
-    omega = 2 * np.pi * TONE
-    return 2.0 * np.sum(charge[inside] * np.exp(-1j * omega * (launch[inside] - start))) / window
+def cpu_children():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def print_cpu():
     """CPU time of every simulator and model run this bench started."""
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+    print(f"cpu_s = {cpu_children():.1f}")
 
 
 def command(main, name):

@@ -5,10 +5,14 @@ Loop gain of the TIA with its feedback network
 Vdd vdd 0 {vdd}
 
 * FEEDBACK NETWORK AND MIXER PER SIDE
-.subckt side sum out vcm vdd
+.subckt feedback sum out vdd
 XRF rfend out 0 sky130_fd_pr__res_high_po W=2 L=14.15 mult=1 m=1
 XSW sum rfend out 0 0 vdd 0 fbsw  ; trim-mode switches, in normal mode
 XCF sum out sky130_fd_pr__cap_mim_m3_1 W=24.35 L=24.35 MF=1 m=1
+.ends
+
+.subckt side sum out vcm vdd
+XFB sum out vdd feedback
 Rmix sum vcm 5k
 Cmix sum vcm 0.5p
 .ends
@@ -66,10 +70,39 @@ RLBN obn vcm {rload}
 CLBP obp 0 {cload}
 CLBN obn 0 {cload}
 
+* SUMMING NODE AND FEEDBACK AT THE TONE
+* The summing nodes are driven and the outputs held at AC ground, so the nodes draw the feedback
+* network's current and that of their own capacitance: the array, the amplifier's inputs and the
+* switches. A lone feedback network beside them, its output end held by a source, gives Rf and Cf
+* as the current that reaches that end: the switches' capacitance to ground belongs to the node.
+Vrefs refs 0 0.9
+Rrefs refs vcms 20
+XOTAS sn sp osp osn cmcs vbns vdd 0 ota
+XCMFBS osp osn vcms cmcs vbns vdd 0 cmfb
+XFSP sp osp vdd feedback
+XFSN sn osn vdd feedback
+XARRS sp sn lsbsp lsbsn
++ vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms
++ vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms
++ vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms
++ vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms
++ vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms
++ vcms vcms vcms vcms vcms 0 cdac_array
+RARRSP lsbsp vcms 1G
+RARRSN lsbsn vcms 1G
+Vsp sp vcms dc 0 ac 0
+Vsn sn vcms dc 0 ac 0 180
+COSP osp 0 1
+COSN osn 0 1
+XFALONE fsum fout vdd feedback
+Vfs fsum vcms dc 0 ac 0
+Vfo fout vcms dc 0
+
 * Both copies start from the working point. Without it the operating point at ss falls back
 * to a transient search, which can leave the amplifier in its start-up latch.
 .nodeset v(np)=0.9 v(nn)=0.9 v(op)=0.9 v(on)=0.9 v(xp.gp)=0.9 v(xp.gn)=0.9
 .nodeset v(obp)=0.9 v(obn)=0.9 v(gbp)=0.9 v(gbn)=0.9 v(sbp)=0.9 v(sbn)=0.9
+.nodeset v(osp)=0.9 v(osn)=0.9
 
 .control
 set num_threads=1
@@ -78,6 +111,10 @@ set num_threads=1
 op
 let out_cm_mv = ((v(np)+v(nn))/2 - v(xp.vcm))*1e3
 set outcm = "$&out_cm_mv"
+let sum_dc = (v(xp.gn)+v(xp.gp))/2 - v(xp.vcm)
+let out_dc = (v(np)+v(nn))/2 - v(xp.vcm)
+set sumdc = "$&sum_dc"
+set outdc = "$&out_dc"
 setplot const
 
 let k = 0
@@ -133,6 +170,7 @@ while k < 2
   let pmk = 180 + phc - 360*floor(ph0/360+0.5)
   let fck = fc/1e6
   if k = 0
+    wrdata loop_gain.txt tdb tph
     set pm0 = "$&pmk"
     set a00 = "$&a0k"
     set fu0 = "$&fuk2"
@@ -146,6 +184,25 @@ while k < 2
   let k = k + 1
 end
 
+* NODE ADMITTANCES AT THE TONE, per side for 1 V differential
+* The driven nodes sit where the closed loop holds them: the Rf switch's on-resistance at ss
+* moves by 0.2% with the 7 mV that the summing nodes sit below VCM.
+alter @vsp[dc]=$sumdc
+alter @vsn[dc]=$sumdc
+alter @vfs[dc]=$sumdc
+alter @vfo[dc]=$outdc
+alter @vsp[acmag]=0.5
+alter @vsn[acmag]=0.5
+alter @vfs[acmag]=1
+ac lin 1 781.25k 781.25k  ; the specification's tone
+let node = -(i(vsp)-i(vsn))
+let net = i(vfo)
+let omega = 2*pi*real(frequency)
+let rf_ohm = 1/real(net)
+let cf_pf = imag(net)/omega*1e12
+let csum_pf = imag(node-net)/omega*1e12
+let gsum_us = real(node-net)*1e6
+
 let dc_gain_maxload_db = $a00
 let dc_gain_noload_db = $a01
 let pm_maxload_deg = $pm0
@@ -158,7 +215,10 @@ let dc_gain_db = min(dc_gain_maxload_db, dc_gain_noload_db)
 let pm_deg = min(pm_maxload_deg, pm_noload_deg)
 let gbw_mhz = min(gbw_maxload_mhz, gbw_noload_mhz)
 let out_cm_mv = $outcm
+
+
 print dc_gain_db pm_deg gbw_mhz out_cm_mv
+print rf_ohm cf_pf csum_pf gsum_us
 print dc_gain_maxload_db dc_gain_noload_db pm_maxload_deg pm_noload_deg gbw_maxload_mhz gbw_noload_mhz loop_ugf_maxload_mhz loop_ugf_noload_mhz
 .endc
 .end

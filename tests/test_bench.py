@@ -78,16 +78,6 @@ def test_codes_outside_the_range_fail():
         bench.code_levels([0, 1024])
 
 
-def test_impulse_bin_matches_the_sampled_tone():
-    amplitude = 3e-6
-    launch = np.array([bench.edge_time(n) for n in range(300)]) + 1.1e-9
-    charges = -bench.PERIOD * 2 * amplitude * np.sin(2 * np.pi * bench.TONE * launch)
-    start = launch[20] - 0.5e-9
-    replica = bench.impulse_bin(launch, charges, start)
-    tone = bench.tone_bin_of_current(amplitude, start)
-    assert abs(replica + tone) < 1e-6 * abs(tone)
-
-
 def test_tone_bin_of_current_agrees_with_the_measurement():
     amplitude = 2e-6
     start = 37e-9
@@ -186,3 +176,15 @@ def test_each_unit_takes_its_own_wiring_into_the_summing_nodes(tmp_path):
     (tmp_path / "other.spice").write_text(".subckt ota A B\n.ends\n")
     with pytest.raises(bench.BenchError):
         bench.unit_wiring(str(tmp_path / "other.spice"))
+
+
+def test_the_loop_figures_go_to_the_model_all_or_none(tmp_path):
+    corner = bench.standalone("tt", 7, tmp_path / "run")
+    params = {key: 1e-15 for key in bench.MODEL_KEYS}
+    params.update(k_step=1e-6, bank_ratio=1.0)
+    assert "a0" not in bench.write_params(corner, params).read_text()
+    tia = {"a0": 9400.0, "wu": 1.7e9, "rf": 2554.0, "cf": 1.19e-12, "csum": 3.4e-12, "rmix": 5e3, "cmix": 5e-13}
+    text = bench.write_params(corner, dict(params, **tia)).read_text()
+    assert all(f"{key} = " in text for key in tia)
+    with pytest.raises(bench.BenchError):
+        bench.write_params(corner, dict(params, a0=9400.0, wu=1.7e9))

@@ -1,7 +1,10 @@
+import cmath
+import math
 import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -145,3 +148,83 @@ def test_the_lsb_side_follows_its_ratio(model, tmp_path):
         tables.append({int(row[0]): float(row[1]) for row in rows(done.stdout)})
     assert tables[1][31] == pytest.approx(1.01 * tables[0][31], rel=1e-6)
     assert tables[1][32] - tables[1][0] == pytest.approx(tables[0][32] - tables[0][0], rel=1e-3)
+
+
+# OUTPUT AT THE TONE
+TIA = {"a0": 9400.0, "wu": 1.73e9, "rf": 2554.0, "cf": 1.19e-12, "csum": 3.36e-12, "rmix": 5e3, "cmix": 0.5e-12}
+PERIOD_NS = 50.0
+WINDOW = 128
+TONE_BIN = 5
+
+
+def tone_run(model, tmp_path, tia, codes, first_edge_ns=100.0, start_ns=250.0):
+    params = tmp_path / "params.txt"
+    params.write_text(PARAMS.read_text() + "".join(f"{key} = {value:.9e}\n" for key, value in tia.items()))
+    code_file = tmp_path / "codes.txt"
+    code_file.write_text("".join(f"{code}\n" for code in codes))
+    tone = tmp_path / "tone.txt"
+    done = run(model, f"+params={params}", f"+codes={code_file}", f"+period_ns={PERIOD_NS}", f"+tone={tone}",
+               f"+first_edge_ns={first_edge_ns}", f"+window_start_ns={start_ns}",
+               f"+window_periods={WINDOW}", f"+tone_bin={TONE_BIN}")
+    return done, tone
+
+
+def read_tone(path):
+    found = dict(line.split(" = ") for line in path.read_text().splitlines())
+    return {key[:-3]: complex(float(found[key]), float(found[key[:-2] + "im"]))
+            for key in found if key.endswith("_re")}
+
+
+def test_tone_output_solves_the_summing_node(model, tmp_path):
+    codes = [int(512 + 300 * math.sin(2 * math.pi * TONE_BIN * n / WINDOW)) for n in range(140)]
+    done, tone = tone_run(model, tmp_path, TIA, codes)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = read_tone(tone)
+
+    # the bin of the step train launched inside the window
+    params = read_params(PARAMS)
+    omega = 2 * math.pi * TONE_BIN / (WINDOW * PERIOD_NS * 1e-9)
+    current = 0
+    previous = 0
+    for period, code in enumerate(codes):
+        step = delivered(params, charge(params, code, {}) - charge(params, previous, {}))
+        launch = (100.0 + period * PERIOD_NS + params["d_ns"] - 250.0) * 1e-9
+        if 0 <= launch < WINDOW * PERIOD_NS * 1e-9:
+            current += 2 * step * cmath.exp(-1j * omega * launch) / (WINDOW * PERIOD_NS * 1e-9)
+        previous = code
+    assert found["current"] == pytest.approx(current, rel=1e-6)
+
+    # the node equation solved as a linear system: v_x and v_out from KCL and v_out = -A v_x
+    s = 1j * omega
+    gain = TIA["a0"] / (1 + s * TIA["a0"] / TIA["wu"])
+    feedback = 1 / TIA["rf"] + s * TIA["cf"]
+    node = 1 / TIA["rmix"] + s * (TIA["cmix"] + TIA["csum"])
+    system = np.array([[feedback + node, -feedback], [gain, 1]])
+    v_x, v_out = np.linalg.solve(system, np.array([1, 0]))
+    assert found["transimpedance"] == pytest.approx(v_out, rel=1e-6)
+    assert found["output"] == pytest.approx(v_out * current, rel=1e-6)
+
+
+def test_tone_output_tends_to_the_network_alone(model, tmp_path):
+    # with a vast amplifier and no node load, v_out / i is -Rf / (1 + s Rf Cf)
+    tia = dict(TIA, a0=1e12, wu=1e20)
+    done, tone = tone_run(model, tmp_path, tia, [0, 32, 64])
+    assert done.returncode == 0, done.stdout + done.stderr
+    omega = 2 * math.pi * TONE_BIN / (WINDOW * PERIOD_NS * 1e-9)
+    expected = -TIA["rf"] / (1 + 1j * omega * TIA["rf"] * TIA["cf"])
+    assert read_tone(tone)["transimpedance"] == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", list(TIA))
+def test_every_loop_figure_is_needed_at_the_tone(model, tmp_path, name):
+    tia = {key: value for key, value in TIA.items() if key != name}
+    done, tone = tone_run(model, tmp_path, tia, [0, 32])
+    assert done.returncode != 0
+    assert not tone.exists()
+
+
+def test_tone_output_needs_its_window(model, tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text(PARAMS.read_text() + "".join(f"{key} = {value}\n" for key, value in TIA.items()))
+    done = run(model, f"+params={params}", f"+codes={CODES}", f"+tone={tmp_path / 'tone.txt'}")
+    assert done.returncode != 0
