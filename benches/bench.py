@@ -20,8 +20,7 @@ TONE_BIN = 5
 WINDOW = 128
 TONE = TONE_BIN / (WINDOW * PERIOD)
 REFERENCES = {"vrefp": 1.25, "vcm": 0.9, "vrefn": 0.55}
-MIXER_R = 5e3                 # mixer source per side, to VCM
-MIXER_C = 0.5e-12
+MACRO_DECK = ROOT / "benches" / "macro.sp"
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PROJECT_LEVELS = ["spice/logic.spice", "spice/cdac.spice", "spice/tia.spice", "spice/hebsplit.spice"]
 
@@ -96,10 +95,22 @@ def startup_file(folder):
 
 # STIMULUS
 
+def macro_section(name):
+    """The lines of one section of the macro testbench, from its capitalised label to a blank line."""
+    lines = MACRO_DECK.read_text().splitlines()
+    if f"* {name}" not in lines:
+        raise BenchError(f"{MACRO_DECK.name} has no section {name}")
+    section = []
+    for line in lines[lines.index(f"* {name}") + 1:]:
+        if not line.strip():
+            break
+        if not line.startswith("*"):
+            section.append(line + "\n")
+    return "".join(section)
+
+
 def clock_source():
-    high = PERIOD / 2 - EDGE
-    return (f"vclk clk_src 0 pulse(0 {{vdd}} {CLOCK_RISE} {EDGE} {EDGE} {high} {PERIOD})\n"
-            f"rclk clk_src clk 50\n")
+    return macro_section("CLOCK")
 
 
 def edge_time(period_index):
@@ -132,22 +143,19 @@ def bus_sources(name, width, values, vdd, start_period=0):
 
 
 def supplies():
-    # the supply node is not called vdd: on long instance lines ngspice took it for the parameter
-    lines = ["vdd vpwr 0 {vdd}\n", "vss vss 0 0\n"]
-    for node, volts in REFERENCES.items():
-        lines.append(f"v{node} {node}_src 0 {volts}\nr{node} {node}_src {node} 20\n")
-    return "".join(lines)
+    return macro_section("SUPPLIES") + macro_section("REFERENCES THROUGH 20 OHM")
+
+
+def mixer_impedance():
+    """The mixer's source per side, R and C to VCM, as the macro testbench defines it."""
+    found = dict(re.findall(r"^([rc]mixp) inp vcm (\S+)$", macro_section("MIXER"), re.M))
+    if set(found) != {"rmixp", "cmixp"}:
+        raise BenchError(f"no mixer source in {MACRO_DECK.name}")
+    return spice_value(found["rmixp"]), spice_value(found["cmixp"])
 
 
 def mixer_load():
-    return (f"rmixp inp vcm {MIXER_R:g}\ncmixp inp vcm {MIXER_C:g}\n"
-            f"rmixn inn vcm {MIXER_R:g}\ncmixn inn vcm {MIXER_C:g}\n")
-
-
-def mixer(amplitude, phase_deg=0.0):
-    """Tone current per side with its source impedance to VCM."""
-    return (f"itonep vcm inp sin(0 {amplitude:.6e} {TONE} 0 0 {phase_deg})\n"
-            f"itonen vcm inn sin(0 {-amplitude:.6e} {TONE} 0 0 {phase_deg})\n" + mixer_load())
+    return "".join(line + "\n" for line in macro_section("MIXER").splitlines() if line.startswith(("rmix", "cmix")))
 
 
 def includes(corner, levels=PROJECT_LEVELS, image=None):
@@ -258,7 +266,6 @@ MACRO_PINS = ("clk rst_n park trim_mode " + " ".join(f"code{bit}" for bit in ran
               + " ".join(f"trim_addr{bit}" for bit in range(4, -1, -1)) + " "
               + " ".join(f"trim_data{bit}" for bit in range(5, -1, -1))
               + " inp inn outp outn vrefp vcm vrefn vpwr vss")
-LOAD = "cloadp outp 0 2p\ncloadn outn 0 2p\nrloadp outp vcm 20k\nrloadn outn vcm 20k\n"
 
 
 def control_sources(corner, periods, codes, trim_writes=(), trim_mode=()):
@@ -298,10 +305,15 @@ def control_sources(corner, periods, codes, trim_writes=(), trim_mode=()):
 
 def macro_deck(corner, title, codes, periods, amplitude=0.0, trim_writes=(), control="", image=None,
                trim_mode=()):
-    return (f"Hebsplit macro: {title}\n" + includes(corner, image=image) + supplies() + clock_source()
-            + control_sources(corner, periods, codes, trim_writes, trim_mode) + mixer(amplitude)
-            + f"xdut {MACRO_PINS} hebsplit\n" + LOAD
-            + ".control\nset num_threads=1\n" + control + ".endc\n.end\n")
+    """The macro testbench (benches/macro.sp) with this run's cells, sources and analysis beside it."""
+    folder = corner.folder
+    (folder / "macro_cells.spice").write_text(includes(corner, image=image))
+    (folder / "macro_sources.spice").write_text(
+        f"* {title}\n.param tone_amplitude={amplitude:.6e}\n"
+        + control_sources(corner, periods, codes, trim_writes, trim_mode))
+    control = re.sub(r"^quit$", "rusage all\nquit", control, count=1, flags=re.M)
+    (folder / "macro_control.spice").write_text(".control\nset num_threads=1\n" + control + ".endc\n")
+    return MACRO_DECK.read_text()
 
 
 def held_deck(corner, title, codes, periods, control="", trim_writes=()):
@@ -574,7 +586,7 @@ def tia_params(corner):
     value = {name: float(printed[name]) for name in LOOP_FIGURES}
     return {"a0": 10 ** (value["dc_gain_maxload_db"] / 20), "wu": 2 * np.pi * value["gbw_maxload_mhz"] * 1e6,
             "rf": value["rf_ohm"], "cf": value["cf_pf"] * 1e-12, "csum": value["csum_pf"] * 1e-12,
-            "rmix": MIXER_R, "cmix": MIXER_C}
+            "rmix": mixer_impedance()[0], "cmix": mixer_impedance()[1]}
 
 
 def model_table(corner, params):
@@ -627,7 +639,7 @@ def tone_reference(corner, code=512):
     deck = (f"Hebsplit tone alone at the tone frequency\n" + includes(corner, ["spice/cdac.spice", "spice/tia.spice"])
             + supplies() + parked_code_sources(code) + "vlsbrst lsb_rst 0 0\n"
             + f"xcdac inp inn {ups} {downs} lsb_rst vrefp vcm vrefn vpwr vss cdac\n"
-            + "xtia inp inn outp outn vcm vss vss vpwr vss tia\n" + LOAD
+            + "xtia inp inn outp outn vcm vss vss vpwr vss tia\n" + macro_section("LOAD")
             + "itonep vcm inp dc 0 ac 0.5 -90\nitonen vcm inn dc 0 ac 0.5 90\n" + mixer_load()
             + ".control\nset num_threads=1\n"
             + f"ac lin 1 {TONE} {TONE}\n"

@@ -188,3 +188,32 @@ def test_the_loop_figures_go_to_the_model_all_or_none(tmp_path):
     assert all(f"{key} = " in text for key in tia)
     with pytest.raises(bench.BenchError):
         bench.write_params(corner, dict(params, a0=9400.0, wu=1.7e9))
+
+
+def test_the_macro_testbench_runs_on_the_bench_timing():
+    clock = bench.macro_section("CLOCK").split()
+    assert clock[3:5] == ["pulse(0", "{vdd}"]
+    pulse = [bench.spice_value(word.strip("()")) for word in clock[5:10]]
+    assert pulse == pytest.approx([bench.CLOCK_RISE, bench.EDGE, bench.EDGE, bench.PERIOD / 2 - bench.EDGE,
+                                       bench.PERIOD])
+    tone = [line.split()[5] for line in bench.macro_section("MIXER").splitlines() if line.startswith("itone")]
+    assert [bench.spice_value(value) for value in tone] == pytest.approx([bench.TONE] * 2)
+    for node, volts in bench.REFERENCES.items():
+        assert f"v{node} {node}_src 0 {volts:g}\n" in bench.supplies()
+        assert f"r{node} {node}_src {node} 20\n" in bench.supplies()
+
+
+def test_a_missing_section_of_the_macro_testbench_fails():
+    with pytest.raises(bench.BenchError):
+        bench.macro_section("NO SUCH SECTION")
+
+
+def test_the_macro_run_writes_its_sources_beside_the_testbench(tmp_path):
+    corner = bench.standalone("tt", 7, tmp_path / "run")
+    deck = bench.macro_deck(corner, "sources only", [0, 32, 64], 8, amplitude=1e-6,
+                            control="tran 1n 10n\nquit\n")
+    assert deck == bench.MACRO_DECK.read_text()
+    assert ".param tone_amplitude=1.000000e-06" in (corner.folder / "macro_sources.spice").read_text()
+    assert "vcode5 code5_src" in (corner.folder / "macro_sources.spice").read_text()
+    assert "rusage all\nquit" in (corner.folder / "macro_control.spice").read_text()
+    assert f".include {corner.header}" in (corner.folder / "macro_cells.spice").read_text()
