@@ -568,14 +568,14 @@ def write_params(corner, params, name="model_params.txt"):
 
 # TIA FOR THE MODEL
 
-LOOP_FIGURES = ("dc_gain_maxload_db", "gbw_maxload_mhz", "rf_ohm", "cf_pf", "csum_pf")
+LOOP_FIGURES = ("dc_gain_maxload_db", "gbw_dominant_maxload_mhz", "rf_ohm", "cf_pf", "csum_pf")
 
 
 def tia_params(corner):
     """The amplifier and the summing node at this corner, from the loop run (benches/loop.sp).
 
-    A0 and the unity-gain frequency are the amplifier's into its feedback network with the
-    bench's load, as the macro decks load it; Rf, Cf and the node's capacitance are taken at the tone.
+    A0 and the dominant pole's gain-bandwidth are the amplifier's into its feedback network with
+    the bench's load, as the macro decks load it; Rf, Cf and the node's capacitance are taken at the tone.
     """
     title, body = (ROOT / "benches" / "loop.sp").read_text().split("\n", 1)
     log = run_deck(corner, "loop", f"{title}\n" + includes(corner, levels=[]) + body)
@@ -584,7 +584,7 @@ def tia_params(corner):
     if missing:
         raise BenchError(f"the loop run printed no {', '.join(missing)}")
     value = {name: float(printed[name]) for name in LOOP_FIGURES}
-    return {"a0": 10 ** (value["dc_gain_maxload_db"] / 20), "wu": 2 * np.pi * value["gbw_maxload_mhz"] * 1e6,
+    return {"a0": 10 ** (value["dc_gain_maxload_db"] / 20), "wu": 2 * np.pi * value["gbw_dominant_maxload_mhz"] * 1e6,
             "rf": value["rf_ohm"], "cf": value["cf_pf"] * 1e-12, "csum": value["csum_pf"] * 1e-12,
             "rmix": mixer_impedance()[0], "cmix": mixer_impedance()[1]}
 

@@ -73,8 +73,9 @@ CLBN obn 0 {cload}
 * SUMMING NODE AND FEEDBACK AT THE TONE
 * The summing nodes are driven and the outputs held at AC ground, so the nodes draw the feedback
 * network's current and that of their own capacitance: the array, the amplifier's inputs and the
-* switches. A lone feedback network beside them, its output end held by a source, gives Rf and Cf
-* as the current that reaches that end: the switches' capacitance to ground belongs to the node.
+* switches. A lone feedback network beside them, driven at its output end, gives Rf and Cf as the
+* current that reaches its held summing-node end. Driven the other way round it reads 0.11% less
+* Rf at ss: the Rf switch, biased a few mV off zero, is not reciprocal.
 Vrefs refs 0 0.9
 Rrefs refs vcms 20
 XOTAS sn sp osp osn cmcs vbns vdd 0 ota
@@ -95,8 +96,8 @@ Vsn sn vcms dc 0 ac 0 180
 COSP osp 0 1
 COSN osn 0 1
 XFALONE fsum fout vdd feedback
-Vfs fsum vcms dc 0 ac 0
-Vfo fout vcms dc 0
+Vfs fsum vcms dc 0
+Vfo fout vcms dc 0 ac 0
 
 * Both copies start from the working point. Without it the operating point at ss falls back
 * to a transient search, which can leave the amplifier in its start-up latch.
@@ -143,6 +144,10 @@ while k < 2
   meas ac a0 find ampdb at=1e3
   meas ac fu when ampdb=0 fall=1
   let fuk = fu/1e6
+  * gain-bandwidth of the dominant pole alone: |A| f at 1 MHz, where the gain falls at 20 dB a
+  * decade; the unity-gain frequency sits 15% higher, lifted by the compensation's zero
+  meas ac a1m find ampdb at=1e6
+  let gbdk = 10^(a1m/20)
 
   * current injection
   alter @vpp[acmag]=0
@@ -156,10 +161,12 @@ while k < 2
     let tvi = ac1.tv
     let a0k = ac1.a0
     let fuk2 = ac1.fuk
+    let gbdk2 = ac1.gbdk
   else
     let tvi = ac3.tv
     let a0k = ac3.a0
     let fuk2 = ac3.fuk
+    let gbdk2 = ac3.gbdk
   end
   let tloop = (tvi*ti-1)/(tvi+ti+2)
   let tdb = db(tloop)
@@ -174,11 +181,13 @@ while k < 2
     set pm0 = "$&pmk"
     set a00 = "$&a0k"
     set fu0 = "$&fuk2"
+    set gd0 = "$&gbdk2"
     set fc0 = "$&fck"
   else
     set pm1 = "$&pmk"
     set a01 = "$&a0k"
     set fu1 = "$&fuk2"
+    set gd1 = "$&gbdk2"
     set fc1 = "$&fck"
   end
   let k = k + 1
@@ -193,10 +202,10 @@ alter @vfs[dc]=$sumdc
 alter @vfo[dc]=$outdc
 alter @vsp[acmag]=0.5
 alter @vsn[acmag]=0.5
-alter @vfs[acmag]=1
+alter @vfo[acmag]=1
 ac lin 1 781.25k 781.25k  ; the specification's tone
 let node = -(i(vsp)-i(vsn))
-let net = i(vfo)
+let net = i(vfs)
 let omega = 2*pi*real(frequency)
 let rf_ohm = 1/real(net)
 let cf_pf = imag(net)/omega*1e12
@@ -209,6 +218,8 @@ let pm_maxload_deg = $pm0
 let pm_noload_deg = $pm1
 let gbw_maxload_mhz = $fu0
 let gbw_noload_mhz = $fu1
+let gbw_dominant_maxload_mhz = $gd0
+let gbw_dominant_noload_mhz = $gd1
 let loop_ugf_maxload_mhz = $fc0
 let loop_ugf_noload_mhz = $fc1
 let dc_gain_db = min(dc_gain_maxload_db, dc_gain_noload_db)
@@ -218,7 +229,7 @@ let out_cm_mv = $outcm
 
 
 print dc_gain_db pm_deg gbw_mhz out_cm_mv
-print rf_ohm cf_pf csum_pf gsum_us
+print rf_ohm cf_pf csum_pf gsum_us gbw_dominant_maxload_mhz gbw_dominant_noload_mhz
 print dc_gain_maxload_db dc_gain_noload_db pm_maxload_deg pm_noload_deg gbw_maxload_mhz gbw_noload_mhz loop_ugf_maxload_mhz loop_ugf_noload_mhz
 .endc
 .end
