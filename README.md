@@ -22,7 +22,12 @@ The blocks, one a file: xschem leaves `ota`, `cmfb`, `refsw3`, `cdac_array`, `ls
 (the trim mode's switches around Rf and Cf) in xschem/, hand-written SPICE above them in spice/ (`tia`, `cdac`, `logic`, `hebsplit`), the
 capacitor array's layout script in layout/ (its picture is doc/cdac_array_layout.png, written by
 layout/plot_layout.py through `make layout`), the logic
-in rtl/hebsplit_ctrl.sv, the real-number model in model/hebsplit_model.sv. The datasheet is
+in rtl/hebsplit_ctrl.sv, the real-number model in model/hebsplit_model.sv. The whole macro runs in
+one plain ngspice testbench, benches/macro.sp (supplies, references through 20 Ohm, clock, mixer,
+load and the macro), beside which each command bench writes only its corner's cells, its code and
+trim sources and its analysis. The model takes its charges from the block runs and its TIA from the
+loop run at the same corner (A0, the dominant pole's gain-bandwidth, Rf, Cf and the summing node's
+capacitance), and solves the summing node at the tone. The datasheet is
 doc/datasheet.md, the review of the plan doc/design_review.rst and the design notes
 doc/design-notes.md.
 

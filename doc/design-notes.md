@@ -357,6 +357,29 @@ the DNL after trim misses the specification's 0.5 LSB (0.547 LSB), because the r
 transition error in place and the offset adds to the +0.097 LSB that the array has already.
 Within 0.5% either way every row is met, and the plan holds LSBN to 0.25% after the dummy resize.
 
+## The model's TIA
+
+The model passes the replica's charge through the TIA by solving the summing node at the tone. Per
+side, i + (v_out - v_x) Yf = v_x (Ymix + s Csum) with v_out = -A v_x and A = A0 / (1 + s A0 / wu),
+so v_out / i = -1 / (Yf (1 + 1/A) + (Ymix + s Csum) / A). Yf = 1/Rf + s Cf. Every quantity comes from
+the loop run at the corner (benches/loop.sp, which model_match runs itself), and Zmix from the
+mixer section of the macro testbench.
+
+- Attempt 1: Rf and Cf as the current into the network's held output end with its summing-node end
+  driven, and wu as the unity-gain frequency. Against the transistors' own .ac of the TIA with the
+  array (bench.tone_reference, the reference model_match used before) the model read -0.008,
+  -0.21 and +0.018% in gain and 0.054, 0.043 and 0.064 deg in phase at tt, ss and ff (scratch runs
+  of the loop deck and the reference, no mismatch, passives at nominal). Rf||Cf alone is 0.30 deg off.
+- The summing nodes sit 7 mV below VCM at ss, where the Rf switch's on-resistance moves by 0.2%
+  for it. The driven nodes now sit at the closed loop's own DC. Gain at ss: -0.11%.
+- The Rf switch, a few mV off zero bias, is not reciprocal. Driven at its output end with the
+  current read at the held summing-node end, the network reads 2526.7 Ohm at ss, and 2523.9 Ohm
+  the other way round. The first is what the summing node sees. Gain then within 0.003%.
+- The unity-gain frequency (252 MHz at ss) sits 15% above the dominant pole's gain-bandwidth,
+  which |A| f at 1 MHz gives (216 MHz at the tone). The loop deck prints that as
+  gbw_dominant_maxload_mhz and the model takes it as wu. With it the model's TIA is within 0.0013%
+  in gain and 0.0002 deg in phase of the transistors' .ac at every corner (same scratch runs).
+
 ## Cancellation
 
 - cancel_typ and cancel, attempt 1 (cancel bench in the CI run of the first cut): 41.5 dB at
