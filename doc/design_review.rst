@@ -104,7 +104,11 @@ blocks on the schematic, from the runs named in the README's table of results.
      - A permanent bleed of two series long-channel lvt PMOS per side, gate and well on the
        middle node, from LSBN to VCM.
      - lsbrst bench at ff: 15.7 mV offset with 40 pA of leakage, charge loss 0.0067 LSB per
-       period at LSBN. The ss operating point of that bench fails and is listed open.
+       period at LSBN. The ss operating point of that bench fails and is listed open. The
+       faults group plants the bleed's gates on VSS (tests/faults/lsbn_bleed_gate.patch), which
+       makes each bleed 0.7 to 0.9 MOhm. The block run then reads LSBN's relaxation into the LSB
+       bits, and model_dnl reads 0.527 LSB against 0.245 LSB without the fault (model_inl 0.773
+       against 0.198 LSB), so the row catches it.
    * - S2
      - Cosimulated logic has no gate delay, so the phase rows miss it.
      - serious
