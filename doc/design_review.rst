@@ -193,11 +193,15 @@ blocks on the schematic, from the runs named in the README's table of results.
      - A model with the DC gain and one closed-loop time constant misplaces the phase at the
        tone by 0.3 to 0.5 deg.
      - serious
-     - Not built yet: the model carries charges, d, k_step and bank_ratio, and model_match
-       still takes the TIA from an .ac reference of the transistors. The model's own response
-       with A(s) from the loop run comes with the model's rows.
-     - model_match at every corner (phase error 0.017, 0.017 and 0.017 deg in the CI run, with
-       the TIA taken from the transistors).
+     - The model solves the summing node at the tone with A(s) = A0 / (1 + s A0 / wu), Rf, Cf,
+       the node's capacitance and the mixer's impedance. model_match runs the loop deck at its
+       corner for A0, the dominant pole's gain-bandwidth (|A| f at 1 MHz), Rf and Cf (the
+       current reaching the held summing node) and the node's capacitance, and reads Zmix from
+       the macro testbench. Rf || Cf alone is 0.30 deg off; the full equation is within 0.0013%
+       and 0.0002 deg of the transistors' .ac at tt, ss and ff (design notes, The model's TIA).
+     - model_match at every corner, which now holds the model's own output at the tone against
+       the transistors' and prints the model's speed against theirs (model_speedup, about 43000
+       at tt). Figures in the README's table of results.
    * - D3
      - Edges alone cannot cut the loss under 0.1% at ss without breaking settle, and a wider
        pair at equal GBW costs gain.
