@@ -243,6 +243,16 @@ extract` or `signoff run signoff/cdac_array.toml`, C only).
   folder and points SPICE_USERINIT_DIR at it (tests/test_bench.py checks that a stand-alone run
   reads it, and that a deck elsewhere does not).
 
+## Macro testbench
+
+The whole macro runs in one plain deck, benches/macro.sp, and each bench writes its cells, sources
+and analysis beside it. The circuit is the same as the one Python wrote before, but its elements
+come in another order, and ngspice's matrix and time steps follow that order. In fresh clones
+before and after the change, `make settle CORNER=ss` read 42.26 and 41.62 ns, the settle bench at
+tt 33.6 and 33.79 ns, and `make model-inl` 0.245 and 0.2475 LSB of DNL (0.198 and 0.208 LSB of
+INL). We take that as the numerical spread of those figures: the settling time is where a slow
+tail of the error last leaves the 0.1% band, so a few uV move it by a time step or more.
+
 ## Production trim
 
 - msb_dnl, attempt 1 (trim bench at tt, three mismatch seeds, inside the CI run of the first
