@@ -52,6 +52,26 @@ model-inl: build
 model-inl-offsets: build
 	python3 benches/model_inl.py --standalone --offsets
 
+# THE DATASHEET'S CURVES
+# Loop gain at every corner, the 128-LSB step and the cancellation spectrum at tt, each from its
+# bench's own run folder under build/plots, then the model's DNL and INL and the layout. The cancel
+# run takes most of the 45 CPU minutes; `make -j2 plots` runs it beside the others.
+PLOTS := build/plots
+.PHONY: plots plots-loop plots-settle plots-cancel
+plots-loop: build
+	set -e; for corner in tt ss ff; do \
+		signoff sim signoff/hebsplit.toml loop --corner $$corner --out $(PLOTS)/loop_$$corner; done
+
+plots-settle: build
+	signoff sim signoff/hebsplit.toml settle --corner tt --out $(PLOTS)/settle_tt
+
+plots-cancel: build
+	signoff sim signoff/hebsplit.toml cancel --corner tt --out $(PLOTS)/cancel_tt
+
+plots: plots-cancel plots-loop plots-settle model-inl layout
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 benches/plots.py $(PLOTS) doc
+
 # The capacitor array: draw it (Magic, with its DRC), then LVS against the xschem netlist and
 # extraction of capacitance (signoff extract), and the PNG of the layout for the docs.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

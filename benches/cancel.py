@@ -32,6 +32,12 @@ def main():
     shifted = measure.cancellation_db(reference * bench.tone_bin_of_current(amplitude, start + 2e-9),
                                       bench.output_bin(corner, start + 2e-9))
 
+    # the datasheet's spectrum reads the window and both tone bins back
+    (corner.folder / "bins.txt").write_text(
+        f"window_start_s = {start!r}\nwindow_periods = {bench.WINDOW}\ntone_bin = {bench.TONE_BIN}\n"
+        f"alone_re = {alone.real!r}\nalone_im = {alone.imag!r}\n"
+        f"together_re = {together.real!r}\ntogether_im = {together.imag!r}\n")
+
     print(f"tone_ua = {amplitude * 1e6:.4f}")
     print(f"code_min = {codes.min()}")
     print(f"code_max = {codes.max()}")

@@ -72,6 +72,11 @@ def main():
     step = ideal_here[np.argmax(np.abs(ideal_here))]
     settled = measure.settle_time(grid[window], real_here, ideal_here, edge=edge, step=step)
 
+    # the datasheet's step plot, one sample in ten of the 1 ps grid
+    np.savetxt(corner.folder / "step.txt",
+               np.column_stack((grid[window] - edge, real_here, ideal_here))[::10],
+               header="time after the edge (s), output (V), ideal (V)")
+
     print(f"rf_ohm = {rf:.1f}")
     print(f"cf_pf = {cf * 1e12:.4f}")
     print(f"step_mv = {step * 1e3:.3f}")
