@@ -33,10 +33,11 @@ def main():
                                       bench.output_bin(corner, start + 2e-9))
 
     # the datasheet's spectrum reads the window and both tone bins back
-    (corner.folder / "bins.txt").write_text(
-        f"window_start_s = {start!r}\nwindow_periods = {bench.WINDOW}\ntone_bin = {bench.TONE_BIN}\n"
-        f"alone_re = {alone.real!r}\nalone_im = {alone.imag!r}\n"
-        f"together_re = {together.real!r}\ntogether_im = {together.imag!r}\n")
+    figures = {"window_start_s": start, "window_periods": bench.WINDOW, "tone_bin": bench.TONE_BIN,
+               "alone_re": alone.real, "alone_im": alone.imag,
+               "together_re": together.real, "together_im": together.imag}
+    (corner.folder / "bins.txt").write_text("".join(f"{name} = {float(value):.17g}\n"
+                                                    for name, value in figures.items()))
 
     print(f"tone_ua = {amplitude * 1e6:.4f}")
     print(f"code_min = {codes.min()}")

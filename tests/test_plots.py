@@ -141,6 +141,9 @@ def test_bins_of_another_window_fail(tmp_path):
     path.write_text(bins_text(periods=64))
     with pytest.raises(plots.PlotError, match="64 periods"):
         plots.read_bins(path)
+    path.write_text(bins_text().replace("alone_re = 0.01", "alone_re = np.float64(0.01)"))
+    with pytest.raises(plots.PlotError, match="not a number"):
+        plots.read_bins(path)
     path.write_text(bins_text().replace("together_im = 2e-6\n", ""))
     with pytest.raises(plots.PlotError, match="together_im"):
         plots.read_bins(path)
