@@ -55,7 +55,7 @@ model-inl-offsets: build
 # THE DATASHEET'S CURVES
 # Loop gain at every corner, the 128-LSB step and the cancellation spectrum at tt, each from its
 # bench's own run folder under build/plots, then the model's DNL and INL and the layout. The cancel
-# run takes most of the 45 CPU minutes; `make -j2 plots` runs it beside the others.
+# run takes 25 to 29 of the 40 CPU minutes, and `make -j2 plots` runs it beside the others.
 PLOTS := build/plots
 .PHONY: plots plots-loop plots-settle plots-cancel
 plots-loop: build

@@ -99,6 +99,7 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the p
 | `make settle CORNER=ss` | simulates the settling of a 128-LSB step on the extracted array against the ideal response; about 4 CPU minutes |
 | `make -j2 trim-skew` | the trim's own checks: the array without mismatch (trim_nominal.hex, also `make trim-nominal`) and the same with 100 ps on the LSB bank's drivers, patched into a copy, then the largest change of a word; about 40 CPU minutes each |
 | `make model-inl` | the model's DNL and INL over 200 mismatch draws at tt, and doc/model_inl.png; about 9 CPU minutes. `make model-inl-offsets` runs the same with LSBN's total and the bridge offset |
+| `make plots` | the datasheet's curves: the loop bench at tt, ss and ff and the settle and cancel benches at tt into build/plots, then `make model-inl` and `make layout`, and benches/plots.py draws doc/loop_gain.png, doc/settle_step.png and doc/cancel_spectrum.png; about 40 CPU minutes, 25 to 29 of them the cancel run, and 25 to 30 minutes with `make -j2 plots` |
 | `make logic` | the controller's self-checking testbench and reset test in Icarus; seconds |
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd, slow and fast corners; about 5 minutes |
 | `make test` | the CI run: `signoff run` on every configuration in signoff/, pytest, then the pending list; 78 minutes on 8 cores in the run above, with two trim runs of `make trim-skew` beside it for most of that time, and 69 minutes before the logic's, the flow's and the model's benches were added |

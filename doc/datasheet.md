@@ -30,6 +30,52 @@ mismatch draws at tt) and the logic rows (Icarus and the stock OpenROAD flow).
 | Supply power | <= 6 mW | 3.96 mW | | |
 | Clock edge to charge, d | | 1.35 ns | 2.07 ns | 1.11 ns |
 
+## Curves
+
+The pictures are drawn by `make plots` from the benches' own run folders in build/plots and
+build/model_inl: benches/plots.py draws the first three, benches/plot_model_inl.py the model's
+DNL and INL, and layout/plot_layout.py the layout from its GDS. Every simulation behind them ran
+at commit ee39cf4 on transistors, with the capacitor array extracted from its layout (capacitance
+only) and the other blocks on the schematic, except the DNL and INL, which come from the model.
+Each run gave its rows of the results again, to the digits given there.
+
+![Loop gain and phase of the TIA at tt, ss and ff](loop_gain.png)
+
+Loop gain and phase of the TIA with 2 pF and 20 kOhm on each output, the loop bench's pass with
+the external load (`signoff sim signoff/hebsplit.toml loop --corner tt`, then ss and ff). The
+phase is moved by whole turns to lie within half a turn of 0 at 1 kHz, as the bench does before
+it takes the phase margin. A dot marks each unity-gain crossing (68, 54 and 87 MHz at tt, ss and
+ff), where the phase margin of the results is read. Without the load the margin is 6.5 to 7.7 deg
+larger, so the results give the loaded pass.
+
+![128-LSB step at tt against its ideal response](settle_step.png)
+
+Differential output for the step from code 512 to 640 at tt, against the ideal response of Rf and
+Cf to the current that the same codes push into summing nodes held at VCM (settle bench,
+`signoff sim signoff/hebsplit.toml settle --corner tt`). The lower panel gives the difference as
+a fraction of the ideal response's peak (266.6 mV), with the 0.1% band. The dashed line marks
+the settling time of the results, from which the output stays inside the band.
+
+![Output spectrum at tt with the replica, against the tone alone](cancel_spectrum.png)
+
+Spectrum of the differential output with the tone and the model-compensated replica at tt, over
+the cancel bench's own window of 128 clock periods (6.4 us, bins of 156.25 kHz), each bin
+integrated exactly as the bench integrates its tone bin (`signoff sim signoff/hebsplit.toml cancel
+--corner tt`), up to 50 MHz. The tone alone is not simulated as a transient. The bench takes it
+from an .ac run at 781.25 kHz of the TIA, the array with its code held and the mixer load, so it
+is drawn as a single line at the tone's bin, and every bin is given against it. The replica's images at 20 and 40 MHz, plus and minus the tone, stand
+within about 1 dB of the tone alone, because every code step reaches the output as a pulse within
+its clock period (see the step above). The codes' rounding, made good in the next period, gives
+a floor that rises with frequency.
+
+![Model DNL and INL over 200 draws, before and after trim](model_inl.png)
+
+DNL and INL of the real-number model at every code, the envelope over 200 mismatch draws of the
+array at tt, before and after trim (`make model-inl`). The model's parameters come from its block
+runs at tt, on transistors with the array extracted.
+
+The layout of the capacitor array is pictured under Layout of the capacitor array below.
+
 ## Ports
 
 | Port | Direction | Domain | Meaning |
@@ -106,10 +152,10 @@ each step's output as a cross-check, while the words are written.
 ![Capacitor array layout](cdac_array_layout.png)
 
 The array (both sides, 456 cap_mim_m3_1 cells of which 168 are dummies, 32780 um^2, signoff run
-signoff/cdac_array.toml) is drawn by layout/cdac_array.tcl and pictured by
-layout/plot_layout.py (`make layout`): met1 buses and met2 bottom-plate tracks on the left, met4
-top-plate straps out to the met5 spines on the right. The MSB side's rows sit at the top and the
-bottom, a row of dummies on VSS inside them, then the LSB side's rows, and in the middle the C/8
-trim squares around the dummy's two sized cells. Every dummy is on VSS, and a tap under the left
+signoff/cdac_array.toml) is drawn by layout/cdac_array.tcl and pictured from its GDS by
+layout/plot_layout.py (`make layout`, also run by `make plots`): met1 buses and met2
+bottom-plate tracks on the left, met4 top-plate straps out to the met5 spines on the right. The
+MSB side's rows sit at the top and the bottom, a row of dummies on VSS inside them, then the LSB
+side's rows, and in the middle the C/8 trim squares around the dummy's two sized cells. Every dummy is on VSS, and a tap under the left
 column ties the substrate to VSS. One MSB unit equals 32 LSBs of the array alone within
 -0.11 / -0.10 / -0.00% (P) and +0.05 / +0.03 / +0.18% (N) at tt / ss / ff.
