@@ -71,15 +71,13 @@ CLBP obp 0 {cload}
 CLBN obn 0 {cload}
 
 * SUMMING NODE AND FEEDBACK AT THE TONE
-* The summing nodes are driven and the outputs held at AC ground, so the nodes draw the feedback
-* network's current and that of their own capacitance: the array, the amplifier's inputs and the
-* switches. A lone feedback network beside them, driven at its output end, gives Rf and Cf as the
-* current that reaches its held summing-node end. Driven the other way round it reads 0.11% less
-* Rf at ss: the Rf switch, biased a few mV off zero, is not reciprocal.
+* The array and a feedback network per side, their summing-node ends driven and their output
+* ends held, give the node's own admittance; the amplifier's inputs add the current that the
+* copy above draws from its drive. A lone network beside them, driven at its output end, gives Rf
+* and Cf as the current that reaches its held summing-node end. Driven the other way round it
+* reads 0.11% less Rf at ss: the Rf switch, biased a few mV off zero, is not reciprocal.
 Vrefs refs 0 0.9
 Rrefs refs vcms 20
-XOTAS sn sp osp osn cmcs vbns vdd 0 ota
-XCMFBS osp osn vcms cmcs vbns vdd 0 cmfb
 XFSP sp osp vdd feedback
 XFSN sn osn vdd feedback
 XARRS sp sn lsbsp lsbsn
@@ -93,8 +91,8 @@ RARRSP lsbsp vcms 1G
 RARRSN lsbsn vcms 1G
 Vsp sp vcms dc 0 ac 0
 Vsn sn vcms dc 0 ac 0 180
-COSP osp 0 1
-COSN osn 0 1
+Vop osp vcms dc 0
+Von osn vcms dc 0
 XFALONE fsum fout vdd feedback
 Vfs fsum vcms dc 0
 Vfo fout vcms dc 0 ac 0
@@ -103,7 +101,6 @@ Vfo fout vcms dc 0 ac 0
 * to a transient search, which can leave the amplifier in its start-up latch.
 .nodeset v(np)=0.9 v(nn)=0.9 v(op)=0.9 v(on)=0.9 v(xp.gp)=0.9 v(xp.gn)=0.9
 .nodeset v(obp)=0.9 v(obn)=0.9 v(gbp)=0.9 v(gbn)=0.9 v(sbp)=0.9 v(sbn)=0.9
-.nodeset v(osp)=0.9 v(osn)=0.9
 
 .control
 set num_threads=1
@@ -116,6 +113,10 @@ let sum_dc = (v(xp.gn)+v(xp.gp))/2 - v(xp.vcm)
 let out_dc = (v(np)+v(nn))/2 - v(xp.vcm)
 set sumdc = "$&sum_dc"
 set outdc = "$&out_dc"
+let load_r = @rlbp[resistance]
+let load_c = @clbp[capacitance]
+set loadr = "$&load_r"
+set loadc = "$&load_c"
 setplot const
 
 let k = 0
@@ -194,17 +195,24 @@ while k < 2
 end
 
 * NODE ADMITTANCES AT THE TONE, per side for 1 V differential
-* The driven nodes sit where the closed loop holds them: the Rf switch's on-resistance at ss
-* moves by 0.2% with the 7 mV that the summing nodes sit below VCM.
+* With the external load back on the amplifier copy, whose inputs swing against its gain as they
+* do in the closed loop. The networks sit where the closed loop holds their ends: the Rf switch's
+* on-resistance at ss moves by 0.2% with the 7 mV that the summing nodes sit below VCM.
+alter @rlbp[resistance]=$loadr
+alter @rlbn[resistance]=$loadr
+alter @clbp[capacitance]=$loadc
+alter @clbn[capacitance]=$loadc
 alter @vsp[dc]=$sumdc
 alter @vsn[dc]=$sumdc
+alter @vop[dc]=$outdc
+alter @von[dc]=$outdc
 alter @vfs[dc]=$sumdc
 alter @vfo[dc]=$outdc
 alter @vsp[acmag]=0.5
 alter @vsn[acmag]=0.5
 alter @vfo[acmag]=1
 ac lin 1 781.25k 781.25k  ; the specification's tone
-let node = -(i(vsp)-i(vsn))
+let node = -(i(vsp)-i(vsn)) - (i(vdp)-i(vdn))
 let net = i(vfs)
 let omega = 2*pi*real(frequency)
 let rf_ohm = 1/real(net)
