@@ -389,6 +389,14 @@ mixer section of the macro testbench.
   which |A| f at 1 MHz gives (216 MHz at the tone). The loop deck prints that as
   gbw_dominant_maxload_mhz and the model takes it as wu. With it the model's TIA is within 0.0013%
   in gain and 0.0002 deg in phase of the transistors' .ac at every corner (same scratch runs).
+- The node's capacitance first came from a third amplifier in the loop deck with its summing
+  nodes driven and its outputs held. At ss, -40 C with fast passives the deck's operating point
+  then failed (gmin and source stepping, then the transient fallback), and the crossings
+  configuration stopped in CI after 151 s. The node's admittance now comes from the array and
+  the feedback networks driven alone, plus the input current of the amplifier copy that already
+  measures the gain into Rf, with the external load put back for that run. Its inputs then swing
+  against the amplifier's gain, as they do in the closed loop. The model stays within 0.003% and
+  0.0002 deg of the transistors' .ac, and the loop deck runs at all six corners.
 
 ## Cancellation
 
