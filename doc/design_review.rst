@@ -24,7 +24,7 @@ blocks on the schematic, from the runs named in the README's table of results.
      - Rf 2.5 kOhm of res_high_po and Cf 1.2 pF of MIM: 3.00 ns at tt, 3.72 ns at ss and
        2.35 ns at ff (loop bench network).
      - settle bench at every corner, and in the crossings configuration at ff, 85 C, 1.62 V
-       with res and cap high, where Rf x Cf is largest: 43.2 ns in the CI run.
+       with res and cap high, where Rf x Cf is largest: 43.0 ns in the CI run.
    * - R2
      - A 50 deg margin rings, so a step reaches 0.1% late.
      - serious
@@ -74,8 +74,8 @@ blocks on the schematic, from the runs named in the README's table of results.
      - Switch legs are S fingers of one width, so R_on x C matches within 4% from S = 1 to 16
        at every corner. The trim holds each step on Cf in trim mode and samples it 20 ns after
        the edge, so skew only moves the charge's arrival.
-     - refsw3 bench, row switch_match. trim bench on three mismatch seeds at tt (0.116, 0.128
-       and 0.101 LSB in the CI run). Open: `make -j2 trim-skew` on the extracted array trims the
+     - refsw3 bench, row switch_match. trim bench on three mismatch seeds at tt (0.121, 0.159
+       and 0.096 LSB in the CI run). Open: `make -j2 trim-skew` on the extracted array trims the
        array without mismatch to words 23 to 32 rather than 32 +- 1, and 100 ps on the LSB-bank
        drivers moves words by up to 4 codes, from the layout's wiring gradient and the reference
        bounce reaching the mixer (design notes, Production trim).
@@ -107,8 +107,8 @@ blocks on the schematic, from the runs named in the README's table of results.
        period at LSBN. The ss operating point of that bench fails and is listed open. The
        faults group plants the bleed's gates on VSS (tests/faults/lsbn_bleed_gate.patch), which
        makes each bleed 0.7 to 0.9 MOhm. The block run then reads LSBN's relaxation into the LSB
-       bits, and model_dnl reads 0.527 LSB against 0.245 LSB without the fault (model_inl 0.773
-       against 0.198 LSB), so the row catches it.
+       bits, and model_dnl reads 0.550 LSB against 0.248 LSB without the fault in the CI run,
+       so the row catches it.
    * - S2
      - Cosimulated logic has no gate delay, so the phase rows miss it.
      - serious

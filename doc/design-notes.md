@@ -253,6 +253,14 @@ tt 33.6 and 33.79 ns, and `make model-inl` 0.245 and 0.2475 LSB of DNL (0.198 an
 INL). We take that as the numerical spread of those figures: the settling time is where a slow
 tail of the error last leaves the 0.1% band, so a few uV move it by a time step or more.
 
+- The block run's deck changed in nothing but the clock's numbers (25n for 2.5e-08), yet the array
+  bench's MSB/LSB ratio at ff went from -0.13% (a run of the last stop) to +0.39% in the CI run at
+  f0fcb66, and the linearity bench's loss of a 128-LSB step from 0.18 to 0.09% at tt and from 0.14
+  to 0.23% at ss. Both take charges from held-node currents that measure.step_charges resamples
+  onto a grid, which follows where the simulator put its time points. Integrating the current
+  exactly over the simulator's own points is the fix; it is not in the product yet. Every row
+  still holds with margin (limit 1% and 0.25% at tt, 0.5% at every corner).
+
 ## Production trim
 
 - msb_dnl, attempt 1 (trim bench at tt, three mismatch seeds, inside the CI run of the first
