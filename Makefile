@@ -101,7 +101,8 @@ build/logic/hebsplit_trim.vvp: rtl/hebsplit_ctrl.sv benches/trim_loader.sv
 	iverilog -g2012 -s hebsplit_ctrl_trim -o $@ $^
 
 # LOGIC FLOW
-# The stock ORFS flow of hebsplit_ctrl into build/flow, about 4 minutes on 2 cores
+# The stock ORFS flow of hebsplit_ctrl into build/flow, about 4 minutes on 2 cores; it rewrites
+# flow/launch_delays.txt, which the transients read
 .PHONY: flow
 flow:
-	python3 benches/flow.py
+	python3 benches/flow.py --write

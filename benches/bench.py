@@ -9,6 +9,7 @@ import sys
 
 import numpy as np
 
+import launch_delays
 import measure
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -96,8 +97,15 @@ def startup_file(folder):
 
 def clock_source():
     high = PERIOD / 2 - EDGE
+    # The logic's input bridge registers CLK at the first time point past 50%, which can land tens
+    # of ps late. The marker ramps over the second half of each clock edge from 1 ps past its 50%
+    # point, and so puts a time point there; it drives nothing but its own resistor.
+    middle = CLOCK_RISE + EDGE / 2 + 1e-12
+    ramp = EDGE / 2 - 1e-12
     return (f"vclk clk_src 0 pulse(0 {{vdd}} {CLOCK_RISE} {EDGE} {EDGE} {high} {PERIOD})\n"
-            f"rclk clk_src clk 50\n")
+            f"rclk clk_src clk 50\n"
+            f"vclk_mid clk_mid 0 pulse(0 1 {middle:.6e} {ramp:.6e} {ramp:.6e} {PERIOD / 2 - ramp:.6e} {PERIOD})\n"
+            f"rclk_mid clk_mid 0 1k\n")
 
 
 def edge_time(period_index):
@@ -158,7 +166,8 @@ def includes(corner, levels=PROJECT_LEVELS, image=None):
 
 
 def cosim_copy(corner, path, image=None):
-    """A copy of a level that cosimulates logic, with its .vvp linked into the run folder.
+    """A copy of a level that cosimulates logic, with its .vvp linked into the run folder and the
+    corner's launch delays written there.
 
     ngspice lower-cases the sim_args path, so the link gets a lower-case name of its own.
     image, where given, replaces the logic's own .vvp (a bench shell around the same RTL).
@@ -173,6 +182,14 @@ def cosim_copy(corner, path, image=None):
             link.unlink()
         link.symlink_to(built)
         text = text.replace(f"$ROOT/{target}", link.name)
+
+    # the routed launch delays at this corner, in the run folder
+    for target in set(re.findall(r"^\.include \$ROOT/(flow/launch_delays\.txt)$", text, re.M)):
+        try:
+            delays = launch_delays.corner_file(corner.folder, corner.name, ROOT / target)
+        except launch_delays.LaunchError as error:
+            raise BenchError(str(error))
+        text = text.replace(f"$ROOT/{target}", delays.name)
     copy = corner.folder / path.name
     copy.write_text(text)
     return copy

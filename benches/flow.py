@@ -1,5 +1,7 @@
+import argparse
 import json
 import math
+import os
 import pathlib
 import re
 import resource
@@ -8,12 +10,16 @@ import sys
 import time
 import xml.etree.ElementTree as ElementTree
 
+import launch_delays
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
 REPORTS = WORK / "reports" / "sky130hd" / "hebsplit_ctrl" / "base"
+RESULTS = WORK / "results" / "sky130hd" / "hebsplit_ctrl" / "base"
 CORNERS = ("slow", "fast")
 PLATES = [f"{side}[{k}]" for side in ("UP", "DN") for k in range(42)]
 EDGES = ("rise", "fall")
+SPREAD_NS = 0.1
 
 
 class FlowError(RuntimeError):
@@ -33,6 +39,36 @@ def run_flow():
         tail = "\n".join(result.stdout.splitlines()[-20:])
         raise FlowError(f"flow/run.sh exited with {result.returncode} (build/flow/run.log)\n{tail}")
     return wall
+
+
+def corner_delays():
+    """Every output's clock-to-output at the macro's corners (flow/launch.tcl), as a launch table."""
+    out = WORK / "launch_corners.txt"
+    out.unlink(missing_ok=True)
+    env = dict(os.environ, RESULTS_DIR=str(RESULTS), LAUNCH_FILE=str(out))
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    result = subprocess.run(["openroad", "-no_init", "-exit", str(ROOT / "flow" / "launch.tcl")], cwd=WORK,
+                            env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (WORK / "launch_corners.log").write_text(result.stdout)
+    if result.returncode != 0 or not out.is_file():
+        raise FlowError("flow/launch.tcl failed (build/flow/launch_corners.log)")
+    table = {name: {} for name in launch_delays.VIEWS}
+    for number, line in enumerate(out.read_text().splitlines(), 1):
+        fields = line.split()
+        try:
+            if len(fields) != 5 or fields[0] != "launch" or fields[1] not in table or fields[3] not in EDGES:
+                raise ValueError
+            delay = float(fields[4])
+            if not math.isfinite(delay):
+                raise ValueError
+        except ValueError:
+            raise FlowError(f"unreadable line {number} of build/flow/launch_corners.txt: {line!r}")
+        table[fields[1]].setdefault(fields[2], {})[fields[3]] = delay
+    try:
+        return {name: {output: (table[name][output]["rise"], table[name][output]["fall"])
+                       for output in launch_delays.OUTPUTS} for name in launch_delays.VIEWS}
+    except KeyError as missing:
+        raise FlowError(f"build/flow/launch_corners.txt lacks {missing}")
 
 
 def read_report(name):
@@ -61,7 +97,7 @@ def layout_drc_count(text):
 
 def parse_signoff(text):
     slack = {}
-    launch = {}
+    launches = {}
     counts = {}
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
@@ -71,49 +107,56 @@ def parse_signoff(text):
             if fields[0] == "slack" and len(fields) == 4:
                 slack[(fields[1], fields[2])] = float(fields[3])
             elif fields[0] == "launch" and len(fields) == 5:
-                launch[(fields[1], fields[2], fields[3])] = float(fields[4])
+                launches[(fields[1], fields[2], fields[3])] = float(fields[4])
             elif fields[0] in ("unrouted_nets", "antenna_violations") and len(fields) == 2:
                 counts[fields[0]] = int(fields[1])
             else:
                 raise ValueError
         except ValueError:
             raise FlowError(f"unreadable line {number} of the flow's report: {line!r}")
-    for value in list(slack.values()) + list(launch.values()):
+    for value in list(slack.values()) + list(launches.values()):
         if not math.isfinite(value):
             raise FlowError("a slack or delay in the flow's report is not finite")
 
     missing = [f"slack {check} {corner}" for check in ("setup", "hold") for corner in CORNERS
                if (check, corner) not in slack]
     missing += [f"launch {corner} {port} {edge}" for corner in CORNERS for port in PLATES
-                for edge in EDGES if (corner, port, edge) not in launch]
+                for edge in EDGES if (corner, port, edge) not in launches]
     missing += [name for name in ("unrouted_nets", "antenna_violations") if name not in counts]
     if missing:
         raise FlowError(f"the flow's report lacks {len(missing)} entries, first {missing[0]}")
-    return slack, launch, counts
+    return slack, launches, counts
 
 
 def worst_slack(slack, check):
     return min(slack[(check, corner)] for corner in CORNERS)
 
 
-def launch_spread(launch, corner):
-    delays = [launch[(corner, port, edge)] for port in PLATES for edge in EDGES]
+def launch_spread(launches, corner):
+    delays = [launches[(corner, port, edge)] for port in PLATES for edge in EDGES]
     return max(delays) - min(delays)
 
 
 # FIGURES
 
 def main():
-    wall = run_flow()
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    parser = argparse.ArgumentParser(description="The controller through the stock OpenROAD flow.")
+    parser.add_argument("--write", action="store_true",
+                        help="rewrite flow/launch_delays.txt instead of checking it")
+    args = parser.parse_args()
 
-    slack, launch, counts = parse_signoff(read_report("hebsplit_signoff.txt"))
+    wall = run_flow()
+
+    slack, launches, counts = parse_signoff(read_report("hebsplit_signoff.txt"))
     route_drc = route_drc_count(read_report("5_route_drc.rpt"))
     layout_drc = layout_drc_count(read_report("6_drc.lyrdb"))
 
-    delays = {corner: {port: {edge: launch[(corner, port, edge)] for edge in EDGES}
+    corners = corner_delays()
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    delays = {corner: {port: {edge: launches[(corner, port, edge)] for edge in EDGES}
                        for port in PLATES} for corner in CORNERS}
-    spreads = {corner: launch_spread(launch, corner) for corner in CORNERS}
+    spreads = {corner: launch_spread(launches, corner) for corner in CORNERS}
     (WORK / "launch_delays.json").write_text(json.dumps(
         {"unit": "ns", "reference": "CLK pin, propagated clock, routed parasitics, no derate",
          "delays": delays, "spread": spreads}, indent=1) + "\n")
@@ -130,8 +173,31 @@ def main():
     print(f"setup_slack_ns = {worst_slack(slack, 'setup'):.4f}")
     print(f"hold_slack_ns = {worst_slack(slack, 'hold'):.4f}")
     print(f"launch_spread_ns = {max(spreads.values()):.4f}")
+    for name in launch_delays.VIEWS:
+        print(f"launch_spread_{name}_ns = {launch_delays.spread(corners, name):.4f}")
+
+    # The committed table is what the transients read, so a run that moves it must fail here.
+    if args.write:
+        launch_delays.write_table(corners)
+        print(f"wrote {launch_delays.TABLE.relative_to(ROOT)}")
+        drift = None
+    else:
+        try:
+            committed = launch_delays.read_table()
+        except launch_delays.LaunchError as error:
+            raise FlowError(str(error))
+        drift, output, name = launch_delays.largest_change(corners, committed)
+        print(f"launch_drift_ns = {drift:.4f}")
     print(f"flow_wall_s = {wall:.1f}")
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+
+    wide = [corner for corner in CORNERS if spreads[corner] > SPREAD_NS]
+    if wide:
+        raise FlowError("launch spread over the plates is " + ", ".join(
+            f"{spreads[corner]:.4f} ns at {corner}" for corner in wide) + f", against {SPREAD_NS} ns")
+    if drift is not None and drift > launch_delays.TOLERANCE_NS:
+        raise FlowError(f"flow/launch_delays.txt is stale: {output} at {name} moved by {drift:.4f} ns "
+                        f"(over {launch_delays.TOLERANCE_NS} ns); run make flow and commit the file")
 
 
 if __name__ == "__main__":

@@ -139,17 +139,29 @@ def window_mean(time, value, start, stop):
 def step_charges(time, current, edges, period):
     """Charge and centroid of the current in each window [edge, edge + period).
 
-    Returns (charges, centroids), the centroid measured from its own edge.
+    Returns (charges, centroids), the centroid measured from its own edge. The piecewise-linear
+    current is integrated exactly on its own time points. A uniform resampling would weigh each
+    plate's short current pulse by where it falls between the samples, which differs from line
+    to line once every line has its own launch delay.
     """
     time, current = _checked(time, current)
+    keep = np.append(np.diff(time) > 0, True)
+    time, current = time[keep], current[keep]
     charges, centroids = [], []
     for edge in edges:
-        if edge < time[0] or edge + period > time[-1] * (1 + 1e-12):
+        stop = edge + period
+        if edge < time[0] or stop > time[-1] * (1 + 1e-12):
             raise MeasureError(f"the window at {edge} s lies outside the waveform")
-        grid = np.linspace(edge, edge + period, 4001)
-        samples = _interpolate(time, current, grid)
-        charge = np.trapezoid(samples, grid)
-        moment = np.trapezoid(samples * (grid - edge), grid)
+        inside = (time > edge) & (time < stop)
+        points = np.concatenate(([edge], time[inside], [stop])) - edge
+        levels = np.concatenate((np.interp([edge], time, current), current[inside],
+                                 np.interp([stop], time, current)))
+        width = np.diff(points)
+        left, right = levels[:-1], levels[1:]
+        charge = np.sum(width * (left + right) / 2)
+        # the first moment of each linear segment, exactly
+        moment = np.sum(width * (left * points[:-1] + (left * width + (right - left) * points[:-1]) / 2
+                                 + (right - left) * width / 3))
         charges.append(charge)
         centroids.append(moment / charge if charge != 0 else float("nan"))
     return np.array(charges), np.array(centroids)

@@ -108,13 +108,14 @@ blocks on the schematic, from the runs named in the README's table of results.
    * - S2
      - Cosimulated logic has no gate delay, so the phase rows miss it.
      - serious
-     - The register's clock-to-output is set to 350 ps in the cosimulation and the plate
-       drivers are kit buffers at transistor level, so d includes them. The delay does not
-       follow the corner.
-     - The flow bench writes every UP/DN clock-to-output of the routed netlist at the slow and
-       fast corners (build/flow/launch_delays.json) and prints launch_spread_ns: 0.25 ns at
-       slow, 0.12 ns at fast. Open: the delays are not yet applied in the transients, and the
-       bench does not yet fail on a spread over 0.1 ns, which it would.
+     - Every plate line leaves its own dfrtp_1 through a NAND2 tied high and an inverter sized to
+       its load, placed under its pin, and all plate flops share one clock buffer
+       (flow/plates.tcl). The transients take each output's routed clock-to-output at the run's
+       corner from flow/launch_delays.txt, in place of one 350 ps for all.
+     - Flow bench (`make flow`): launch spread 0.067 ns at slow and 0.040 ns at fast, and 0.046,
+       0.098 and 0.040 ns at the views nearest tt, ss and ff; it fails over 0.1 ns and when the
+       committed table is stale. Block run: d 1.65, 3.16 and 1.16 ns at tt, ss and ff. Open: d
+       at ss is over the plan's 3 ns (design notes, Logic and cosimulation).
    * - S3
      - Start-up can pass on the bias while the TIA is latched with both outputs low.
      - serious

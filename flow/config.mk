@@ -22,5 +22,17 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.55
 export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
 
+# PLATE DRIVERS
+# flow/plates.tcl builds every UP and DN driver after the floorplan and places it under its pin
+# before global placement. The port buffers skip the plate lines, whose nets are dont_touch.
+export POST_FLOORPLAN_TCL = $(FLOW_DIR)/plate_build.tcl
+export PRE_GLOBAL_PLACE_SKIP_IO_TCL = $(FLOW_DIR)/plate_place.tcl
+
+# CLOCK TREE
+# The tree is built from CLK only: the plate flops' own clock buffer (flow/plates.tcl) is one of
+# its sinks, and its output net is left as placed.
+export PRE_CTS_TCL = $(FLOW_DIR)/plate_cts.tcl
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets CLK
+
 # REPORTS
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/report.tcl

@@ -1,11 +1,8 @@
 # PLATE SIDE
-# UP[k] and DN[k] sit side by side along the top edge, in index order.
-set plate_pins {}
-for {set k 0} {$k < 42} {incr k} {
-  lappend plate_pins "UP\[$k\]" "DN\[$k\]"
-}
-lappend plate_pins LSB_RST RF_OFF CF_RST
-set_io_pin_constraint -region top:* -group -order -pin_names $plate_pins
+# UP[k] and DN[k] sit above their drivers along the top edge, in index order (flow/plates.tcl).
+source [file join [file dirname [info script]] plates.tcl]
+plate_pins
+set_io_pin_constraint -region top:* -group -order -pin_names {LSB_RST RF_OFF CF_RST}
 
 # CONTROL SIDE
 set control_pins {CLK RST_N PARK TRIM_MODE TRIM_WE}

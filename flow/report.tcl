@@ -27,7 +27,7 @@ puts $report_file "unrouted_nets $unrouted"
 puts $report_file "antenna_violations [check_antennas -report_file $::env(REPORTS_DIR)/hebsplit_antennas.log]"
 
 # LAUNCH DELAYS
-# Clock-to-output of every plate line without the derate, as the model will take them.
+# Clock-to-output of every plate line without the derate, for the spread that the flow bench checks.
 set_timing_derate -early 1.0
 set_timing_derate -late 1.0
 foreach corner $::env(CORNERS) {

@@ -5,12 +5,8 @@
 + DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 DN15 DN16 DN17 DN18 DN19 DN20 DN21 DN22 DN23
 + DN24 DN25 DN26 DN27 DN28 DN29 DN30 DN31 DN32 DN33 DN34 DN35 DN36 DN37 DN38 DN39 DN40 DN41 LSB_RST RF_OFF CF_RST VDD VSS
 
-* CLOCK INPUT
-xclk CLK VSS VSS VDD VDD clk_buf sky130_fd_sc_hd__clkbuf_2 ; squares the 200 ps bench edge before the bridge
-cclk clk_buf VSS 5f ; wire estimate
-
 * BRIDGES AND REGISTER STAGE
-ain [ clk_buf RST_N PARK TRIM_MODE CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 TRIM_WE TRIM_ADDR4
+ain [ CLK RST_N PARK TRIM_MODE CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 TRIM_WE TRIM_ADDR4
 + TRIM_ADDR3 TRIM_ADDR2 TRIM_ADDR1 TRIM_ADDR0 TRIM_DATA5 TRIM_DATA4 TRIM_DATA3 TRIM_DATA2 TRIM_DATA1
 + TRIM_DATA0
 + ] [ d_clk d_rst_n d_park d_trim_mode d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
@@ -30,120 +26,118 @@ actrl [ d_clk d_rst_n d_park d_trim_mode d_code9 d_code8 d_code7 d_code6 d_code5
 + q_dn41 q_dn40 q_dn39 q_dn38 q_dn37 q_dn36 q_dn35 q_dn34 q_dn33 q_dn32 q_dn31 q_up41 q_up40 q_up39 q_up38
 + q_up37 q_up36 q_up35 q_up34 q_up33 q_up32 q_up31
 + ] hebsplit_ctrl
-* The cosimulated register has no transistors, so its clock-to-output is set here as that of
-* sky130_fd_sc_hd__dfrtp_1 at typical. It does not follow the corner.
-.model hebsplit_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/hebsplit_ctrl.vvp"] delay=350p
+* The cosimulated register has no delay of its own beyond d_cosim's 10 ps.
+.model hebsplit_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/hebsplit_ctrl.vvp"] delay=10p
 
-aout [ q_up0 q_up1 q_up2 q_up3 q_up4 q_up5 q_up6 q_up7 q_up8 q_up9 q_up10 q_up11 q_up12 q_up13 q_up14 q_up15
-+ q_up16 q_up17 q_up18 q_up19 q_up20 q_up21 q_up22 q_up23 q_up24 q_up25 q_up26 q_up27 q_up28 q_up29 q_up30
-+ q_up31 q_up32 q_up33 q_up34 q_up35 q_up36 q_up37 q_up38 q_up39 q_up40 q_up41 q_dn0 q_dn1 q_dn2 q_dn3 q_dn4
-+ q_dn5 q_dn6 q_dn7 q_dn8 q_dn9 q_dn10 q_dn11 q_dn12 q_dn13 q_dn14 q_dn15 q_dn16 q_dn17 q_dn18 q_dn19 q_dn20
-+ q_dn21 q_dn22 q_dn23 q_dn24 q_dn25 q_dn26 q_dn27 q_dn28 q_dn29 q_dn30 q_dn31 q_dn32 q_dn33 q_dn34 q_dn35
-+ q_dn36 q_dn37 q_dn38 q_dn39 q_dn40 q_dn41 q_lsb_rst q_rf_off q_cf_rst
-+ ] [ a_up0 a_up1 a_up2 a_up3 a_up4 a_up5 a_up6 a_up7 a_up8 a_up9 a_up10 a_up11 a_up12 a_up13 a_up14 a_up15
-+ a_up16 a_up17 a_up18 a_up19 a_up20 a_up21 a_up22 a_up23 a_up24 a_up25 a_up26 a_up27 a_up28 a_up29 a_up30
-+ a_up31 a_up32 a_up33 a_up34 a_up35 a_up36 a_up37 a_up38 a_up39 a_up40 a_up41 a_dn0 a_dn1 a_dn2 a_dn3 a_dn4
-+ a_dn5 a_dn6 a_dn7 a_dn8 a_dn9 a_dn10 a_dn11 a_dn12 a_dn13 a_dn14 a_dn15 a_dn16 a_dn17 a_dn18 a_dn19 a_dn20
-+ a_dn21 a_dn22 a_dn23 a_dn24 a_dn25 a_dn26 a_dn27 a_dn28 a_dn29 a_dn30 a_dn31 a_dn32 a_dn33 a_dn34 a_dn35
-+ a_dn36 a_dn37 a_dn38 a_dn39 a_dn40 a_dn41 a_lsb_rst a_rf_off a_cf_rst
+* LAUNCH DELAYS
+* Every output leaves its own routed clock-to-output after CLK crosses 50%, at the run's corner.
+* The benches copy this level into the run folder with the include below pointing at one d_buffer
+* model an output, written from flow/launch_delays.txt (benches/launch_delays.py). Each model
+* takes off bridge_delay: 10 ps in, 10 ps in d_cosim and half of the 100 ps ramp out. The routed
+* delays hold the controller's own drivers into the refsw3 gates, so the bridges drive the lines
+* directly.
+.param bridge_delay=70p
+.include $ROOT/flow/launch_delays.txt
+alaunch_up0 q_up0 l_up0 launch_up0
+alaunch_up1 q_up1 l_up1 launch_up1
+alaunch_up2 q_up2 l_up2 launch_up2
+alaunch_up3 q_up3 l_up3 launch_up3
+alaunch_up4 q_up4 l_up4 launch_up4
+alaunch_up5 q_up5 l_up5 launch_up5
+alaunch_up6 q_up6 l_up6 launch_up6
+alaunch_up7 q_up7 l_up7 launch_up7
+alaunch_up8 q_up8 l_up8 launch_up8
+alaunch_up9 q_up9 l_up9 launch_up9
+alaunch_up10 q_up10 l_up10 launch_up10
+alaunch_up11 q_up11 l_up11 launch_up11
+alaunch_up12 q_up12 l_up12 launch_up12
+alaunch_up13 q_up13 l_up13 launch_up13
+alaunch_up14 q_up14 l_up14 launch_up14
+alaunch_up15 q_up15 l_up15 launch_up15
+alaunch_up16 q_up16 l_up16 launch_up16
+alaunch_up17 q_up17 l_up17 launch_up17
+alaunch_up18 q_up18 l_up18 launch_up18
+alaunch_up19 q_up19 l_up19 launch_up19
+alaunch_up20 q_up20 l_up20 launch_up20
+alaunch_up21 q_up21 l_up21 launch_up21
+alaunch_up22 q_up22 l_up22 launch_up22
+alaunch_up23 q_up23 l_up23 launch_up23
+alaunch_up24 q_up24 l_up24 launch_up24
+alaunch_up25 q_up25 l_up25 launch_up25
+alaunch_up26 q_up26 l_up26 launch_up26
+alaunch_up27 q_up27 l_up27 launch_up27
+alaunch_up28 q_up28 l_up28 launch_up28
+alaunch_up29 q_up29 l_up29 launch_up29
+alaunch_up30 q_up30 l_up30 launch_up30
+alaunch_up31 q_up31 l_up31 launch_up31
+alaunch_up32 q_up32 l_up32 launch_up32
+alaunch_up33 q_up33 l_up33 launch_up33
+alaunch_up34 q_up34 l_up34 launch_up34
+alaunch_up35 q_up35 l_up35 launch_up35
+alaunch_up36 q_up36 l_up36 launch_up36
+alaunch_up37 q_up37 l_up37 launch_up37
+alaunch_up38 q_up38 l_up38 launch_up38
+alaunch_up39 q_up39 l_up39 launch_up39
+alaunch_up40 q_up40 l_up40 launch_up40
+alaunch_up41 q_up41 l_up41 launch_up41
+alaunch_dn0 q_dn0 l_dn0 launch_dn0
+alaunch_dn1 q_dn1 l_dn1 launch_dn1
+alaunch_dn2 q_dn2 l_dn2 launch_dn2
+alaunch_dn3 q_dn3 l_dn3 launch_dn3
+alaunch_dn4 q_dn4 l_dn4 launch_dn4
+alaunch_dn5 q_dn5 l_dn5 launch_dn5
+alaunch_dn6 q_dn6 l_dn6 launch_dn6
+alaunch_dn7 q_dn7 l_dn7 launch_dn7
+alaunch_dn8 q_dn8 l_dn8 launch_dn8
+alaunch_dn9 q_dn9 l_dn9 launch_dn9
+alaunch_dn10 q_dn10 l_dn10 launch_dn10
+alaunch_dn11 q_dn11 l_dn11 launch_dn11
+alaunch_dn12 q_dn12 l_dn12 launch_dn12
+alaunch_dn13 q_dn13 l_dn13 launch_dn13
+alaunch_dn14 q_dn14 l_dn14 launch_dn14
+alaunch_dn15 q_dn15 l_dn15 launch_dn15
+alaunch_dn16 q_dn16 l_dn16 launch_dn16
+alaunch_dn17 q_dn17 l_dn17 launch_dn17
+alaunch_dn18 q_dn18 l_dn18 launch_dn18
+alaunch_dn19 q_dn19 l_dn19 launch_dn19
+alaunch_dn20 q_dn20 l_dn20 launch_dn20
+alaunch_dn21 q_dn21 l_dn21 launch_dn21
+alaunch_dn22 q_dn22 l_dn22 launch_dn22
+alaunch_dn23 q_dn23 l_dn23 launch_dn23
+alaunch_dn24 q_dn24 l_dn24 launch_dn24
+alaunch_dn25 q_dn25 l_dn25 launch_dn25
+alaunch_dn26 q_dn26 l_dn26 launch_dn26
+alaunch_dn27 q_dn27 l_dn27 launch_dn27
+alaunch_dn28 q_dn28 l_dn28 launch_dn28
+alaunch_dn29 q_dn29 l_dn29 launch_dn29
+alaunch_dn30 q_dn30 l_dn30 launch_dn30
+alaunch_dn31 q_dn31 l_dn31 launch_dn31
+alaunch_dn32 q_dn32 l_dn32 launch_dn32
+alaunch_dn33 q_dn33 l_dn33 launch_dn33
+alaunch_dn34 q_dn34 l_dn34 launch_dn34
+alaunch_dn35 q_dn35 l_dn35 launch_dn35
+alaunch_dn36 q_dn36 l_dn36 launch_dn36
+alaunch_dn37 q_dn37 l_dn37 launch_dn37
+alaunch_dn38 q_dn38 l_dn38 launch_dn38
+alaunch_dn39 q_dn39 l_dn39 launch_dn39
+alaunch_dn40 q_dn40 l_dn40 launch_dn40
+alaunch_dn41 q_dn41 l_dn41 launch_dn41
+alaunch_lsb_rst q_lsb_rst l_lsb_rst launch_lsb_rst
+alaunch_rf_off q_rf_off l_rf_off launch_rf_off
+alaunch_cf_rst q_cf_rst l_cf_rst launch_cf_rst
+
+aout [ l_up0 l_up1 l_up2 l_up3 l_up4 l_up5 l_up6 l_up7 l_up8 l_up9 l_up10 l_up11 l_up12 l_up13 l_up14 l_up15
++ l_up16 l_up17 l_up18 l_up19 l_up20 l_up21 l_up22 l_up23 l_up24 l_up25 l_up26 l_up27 l_up28 l_up29 l_up30
++ l_up31 l_up32 l_up33 l_up34 l_up35 l_up36 l_up37 l_up38 l_up39 l_up40 l_up41 l_dn0 l_dn1 l_dn2 l_dn3 l_dn4
++ l_dn5 l_dn6 l_dn7 l_dn8 l_dn9 l_dn10 l_dn11 l_dn12 l_dn13 l_dn14 l_dn15 l_dn16 l_dn17 l_dn18 l_dn19 l_dn20
++ l_dn21 l_dn22 l_dn23 l_dn24 l_dn25 l_dn26 l_dn27 l_dn28 l_dn29 l_dn30 l_dn31 l_dn32 l_dn33 l_dn34 l_dn35
++ l_dn36 l_dn37 l_dn38 l_dn39 l_dn40 l_dn41 l_lsb_rst l_rf_off l_cf_rst
++ ] [
++ UP0 UP1 UP2 UP3 UP4 UP5 UP6 UP7 UP8 UP9 UP10 UP11 UP12 UP13 UP14 UP15 UP16 UP17 UP18 UP19 UP20 UP21 UP22
++ UP23 UP24 UP25 UP26 UP27 UP28 UP29 UP30 UP31 UP32 UP33 UP34 UP35 UP36 UP37 UP38 UP39 UP40 UP41 DN0 DN1 DN2
++ DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 DN15 DN16 DN17 DN18 DN19 DN20 DN21 DN22 DN23 DN24 DN25
++ DN26 DN27 DN28 DN29 DN30 DN31 DN32 DN33 DN34 DN35 DN36 DN37 DN38 DN39 DN40 DN41 LSB_RST RF_OFF CF_RST
 + ] out_bridge
 .model out_bridge dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
-* PLATE DRIVERS
-* Each line drives the UP or DN input of two refsw3 cells (P and N side) of size S, so the
-* buffer follows S (buf_1 to S = 1, buf_2 for S = 2 and 4, then buf_S/2) to keep the launch equal on every plate.
-xup0 a_up0 VSS VSS VDD VDD UP0 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup1 a_up1 VSS VSS VDD VDD UP1 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup2 a_up2 VSS VSS VDD VDD UP2 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup3 a_up3 VSS VSS VDD VDD UP3 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup4 a_up4 VSS VSS VDD VDD UP4 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup5 a_up5 VSS VSS VDD VDD UP5 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup6 a_up6 VSS VSS VDD VDD UP6 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup7 a_up7 VSS VSS VDD VDD UP7 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup8 a_up8 VSS VSS VDD VDD UP8 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup9 a_up9 VSS VSS VDD VDD UP9 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup10 a_up10 VSS VSS VDD VDD UP10 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup11 a_up11 VSS VSS VDD VDD UP11 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup12 a_up12 VSS VSS VDD VDD UP12 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup13 a_up13 VSS VSS VDD VDD UP13 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup14 a_up14 VSS VSS VDD VDD UP14 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup15 a_up15 VSS VSS VDD VDD UP15 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup16 a_up16 VSS VSS VDD VDD UP16 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup17 a_up17 VSS VSS VDD VDD UP17 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup18 a_up18 VSS VSS VDD VDD UP18 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup19 a_up19 VSS VSS VDD VDD UP19 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup20 a_up20 VSS VSS VDD VDD UP20 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup21 a_up21 VSS VSS VDD VDD UP21 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup22 a_up22 VSS VSS VDD VDD UP22 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup23 a_up23 VSS VSS VDD VDD UP23 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup24 a_up24 VSS VSS VDD VDD UP24 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup25 a_up25 VSS VSS VDD VDD UP25 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup26 a_up26 VSS VSS VDD VDD UP26 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup27 a_up27 VSS VSS VDD VDD UP27 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup28 a_up28 VSS VSS VDD VDD UP28 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup29 a_up29 VSS VSS VDD VDD UP29 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup30 a_up30 VSS VSS VDD VDD UP30 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xup31 a_up31 VSS VSS VDD VDD UP31 sky130_fd_sc_hd__buf_1 ; LSB bit 0, S = 1
-xup32 a_up32 VSS VSS VDD VDD UP32 sky130_fd_sc_hd__buf_2 ; LSB bit 1, S = 2
-xup33 a_up33 VSS VSS VDD VDD UP33 sky130_fd_sc_hd__buf_2 ; LSB bit 2, S = 4
-xup34 a_up34 VSS VSS VDD VDD UP34 sky130_fd_sc_hd__buf_4 ; LSB bit 3, S = 8
-xup35 a_up35 VSS VSS VDD VDD UP35 sky130_fd_sc_hd__buf_8 ; LSB bit 4, S = 16
-xup36 a_up36 VSS VSS VDD VDD UP36 sky130_fd_sc_hd__buf_1 ; trim bit 0, S = 0.125
-xup37 a_up37 VSS VSS VDD VDD UP37 sky130_fd_sc_hd__buf_1 ; trim bit 1, S = 0.25
-xup38 a_up38 VSS VSS VDD VDD UP38 sky130_fd_sc_hd__buf_1 ; trim bit 2, S = 0.5
-xup39 a_up39 VSS VSS VDD VDD UP39 sky130_fd_sc_hd__buf_1 ; trim bit 3, S = 1
-xup40 a_up40 VSS VSS VDD VDD UP40 sky130_fd_sc_hd__buf_2 ; trim bit 4, S = 2
-xup41 a_up41 VSS VSS VDD VDD UP41 sky130_fd_sc_hd__buf_2 ; trim bit 5, S = 4
-
-xdn0 a_dn0 VSS VSS VDD VDD DN0 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn1 a_dn1 VSS VSS VDD VDD DN1 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn2 a_dn2 VSS VSS VDD VDD DN2 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn3 a_dn3 VSS VSS VDD VDD DN3 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn4 a_dn4 VSS VSS VDD VDD DN4 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn5 a_dn5 VSS VSS VDD VDD DN5 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn6 a_dn6 VSS VSS VDD VDD DN6 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn7 a_dn7 VSS VSS VDD VDD DN7 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn8 a_dn8 VSS VSS VDD VDD DN8 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn9 a_dn9 VSS VSS VDD VDD DN9 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn10 a_dn10 VSS VSS VDD VDD DN10 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn11 a_dn11 VSS VSS VDD VDD DN11 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn12 a_dn12 VSS VSS VDD VDD DN12 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn13 a_dn13 VSS VSS VDD VDD DN13 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn14 a_dn14 VSS VSS VDD VDD DN14 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn15 a_dn15 VSS VSS VDD VDD DN15 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn16 a_dn16 VSS VSS VDD VDD DN16 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn17 a_dn17 VSS VSS VDD VDD DN17 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn18 a_dn18 VSS VSS VDD VDD DN18 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn19 a_dn19 VSS VSS VDD VDD DN19 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn20 a_dn20 VSS VSS VDD VDD DN20 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn21 a_dn21 VSS VSS VDD VDD DN21 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn22 a_dn22 VSS VSS VDD VDD DN22 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn23 a_dn23 VSS VSS VDD VDD DN23 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn24 a_dn24 VSS VSS VDD VDD DN24 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn25 a_dn25 VSS VSS VDD VDD DN25 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn26 a_dn26 VSS VSS VDD VDD DN26 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn27 a_dn27 VSS VSS VDD VDD DN27 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn28 a_dn28 VSS VSS VDD VDD DN28 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn29 a_dn29 VSS VSS VDD VDD DN29 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn30 a_dn30 VSS VSS VDD VDD DN30 sky130_fd_sc_hd__buf_1 ; MSB unit, S = 1
-xdn31 a_dn31 VSS VSS VDD VDD DN31 sky130_fd_sc_hd__buf_1 ; LSB bit 0, S = 1
-xdn32 a_dn32 VSS VSS VDD VDD DN32 sky130_fd_sc_hd__buf_2 ; LSB bit 1, S = 2
-xdn33 a_dn33 VSS VSS VDD VDD DN33 sky130_fd_sc_hd__buf_2 ; LSB bit 2, S = 4
-xdn34 a_dn34 VSS VSS VDD VDD DN34 sky130_fd_sc_hd__buf_4 ; LSB bit 3, S = 8
-xdn35 a_dn35 VSS VSS VDD VDD DN35 sky130_fd_sc_hd__buf_8 ; LSB bit 4, S = 16
-xdn36 a_dn36 VSS VSS VDD VDD DN36 sky130_fd_sc_hd__buf_1 ; trim bit 0, S = 0.125
-xdn37 a_dn37 VSS VSS VDD VDD DN37 sky130_fd_sc_hd__buf_1 ; trim bit 1, S = 0.25
-xdn38 a_dn38 VSS VSS VDD VDD DN38 sky130_fd_sc_hd__buf_1 ; trim bit 2, S = 0.5
-xdn39 a_dn39 VSS VSS VDD VDD DN39 sky130_fd_sc_hd__buf_1 ; trim bit 3, S = 1
-xdn40 a_dn40 VSS VSS VDD VDD DN40 sky130_fd_sc_hd__buf_2 ; trim bit 4, S = 2
-xdn41 a_dn41 VSS VSS VDD VDD DN41 sky130_fd_sc_hd__buf_2 ; trim bit 5, S = 4
-
-xlsb_rst a_lsb_rst VSS VSS VDD VDD LSB_RST sky130_fd_sc_hd__buf_1 ; gates of the lsbrst switches
-
-* TRIM MODE
-* RF_OFF is static within a mode and meets about 2.6 pF of switch gate, so its edges are slow.
-xrf_off a_rf_off VSS VSS VDD VDD RF_OFF sky130_fd_sc_hd__buf_2 ; both Rf switches
-crf_off RF_OFF VSS 20f ; wire estimate to the TIA
-xcf_rst a_cf_rst VSS VSS VDD VDD CF_RST sky130_fd_sc_hd__buf_1 ; two 8 um gates and their inverters
-ccf_rst CF_RST VSS 20f ; wire estimate to the TIA
 .ends logic

@@ -182,6 +182,19 @@ def test_charge_and_centroid_of_a_triangle():
     assert abs(centroid[0] - (12e-9 + 13e-9 + 15e-9) / 3 + 10e-9) < 1e-12
 
 
+def test_a_short_pulse_counts_alike_wherever_it_falls():
+    # 60 ps pulses on a simulator's uneven time points, each at its own offset from the edge
+    charges = []
+    for offset in np.linspace(1.3e-9, 1.4e-9, 11):
+        corners = [0, 10e-9 + offset, 10e-9 + offset + 20e-12, 10e-9 + offset + 60e-12, 70e-9]
+        time = np.union1d(uneven_grid(0, 70e-9), corners)
+        current = np.interp(time, corners, [0, 0, 1e-3, 0, 0])
+        charge, centroid = measure.step_charges(time, current, [10e-9], 50e-9)
+        assert abs(centroid[0] - (3 * offset + 80e-12) / 3) < 1e-15
+        charges.append(charge[0])
+    assert np.ptp(charges) / np.mean(charges) < 1e-9
+
+
 # TRIM
 
 def steps_for(errors, lsb=1.4e-15):

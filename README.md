@@ -12,7 +12,7 @@ thermometer level with a word found by the production trim.
  I_tone || Zmix --> INP/INN (virtual ground)                                               v
                 +--[ota: degenerated folded cascode + CS, Miller, Rz, constant-gm bias]--> OUTP/OUTN --[cmfb]
  CLK, CODE[9:0] --> [hebsplit_ctrl] --UP/DN x42--> [refsw3 x42 per side] --> bottom plates
- TRIM_MODE          trim words x31   (kit buffers)   VREFP 1.25 / VCM 0.9 / VREFN 0.55
+ TRIM_MODE          trim words x31   (own drivers)   VREFP 1.25 / VCM 0.9 / VREFN 0.55
                     RF_OFF, CF_RST --> [fbsw]
  cdac_array, per side: TOP <- 31 x C (MSB) ; TOP <- 2C bridge -> LSBN
                        LSBN <- 1,2,4,8,16 C (LSB bank) + 63 x C/8 (trim) + dummy ; lsbrst to VCM
@@ -100,7 +100,7 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the p
 | `make -j2 trim-skew` | the trim's own checks: the array without mismatch (trim_nominal.hex, also `make trim-nominal`) and the same with 100 ps on the LSB bank's drivers, patched into a copy, then the largest change of a word; about 40 CPU minutes each |
 | `make model-inl` | the model's DNL and INL over 200 mismatch draws at tt, and doc/model_inl.png; about 9 CPU minutes. `make model-inl-offsets` runs the same with LSBN's total and the bridge offset |
 | `make logic` | the controller's self-checking testbench and reset test in Icarus; seconds |
-| `make flow` | the controller through the stock OpenROAD flow on sky130hd, slow and fast corners; about 5 minutes |
+| `make flow` | the controller through the stock OpenROAD flow on sky130hd, slow and fast corners, and rewrites flow/launch_delays.txt, the launch delays that the transients read; about 5 minutes |
 | `make test` | the CI run: `signoff run` on every configuration in signoff/, pytest, then the pending list; 78 minutes on 8 cores in the run above, with two trim runs of `make trim-skew` beside it for most of that time, and 69 minutes before the logic's, the flow's and the model's benches were added |
 
 CI runs `bash .ci/run`, which installs what it uses and calls `make test`.

@@ -220,6 +220,46 @@ extract` or `signoff run signoff/cdac_array.toml`, C only).
   while parked, and CF_RST is a gate after the register (RF_OFF and not CLK) rather than a
   register output. The bench drives the RTL itself, so a slip in the cosimulation shell
   rtl/hebsplit_ctrl_cosim.sv would not show there.
+- The cosimulated register had one delay of 350 ps, the clock-to-output of a dfrtp_1 at typical,
+  with kit buffers after it as plate drivers, so the launch did not follow the corner. Every
+  output now leaves its own routed clock-to-output after CLK at the run's corner:
+  benches/launch_delays.py writes one d_buffer model an output from flow/launch_delays.txt into
+  the run folder, less the 70 ps of the bridges, and the crossings' ff corner at 1.62 V takes the
+  ff_100C_1v65 view. The bridges drive the lines directly, because the routed delays already hold
+  the controller's own drivers into the refsw3 gates. A missing or unreadable table stops a run
+  before ngspice starts, and tests/test_launch_delays.py checks the reader.
+- Delaying the outputs inside the Icarus shell instead made the shim print "time reversal" and
+  send some edges early: ngspice cut a step after Icarus had already run on to the output, which
+  d_cosim cannot take back. The delays now sit in XSPICE, where an event lands exactly.
+- The input bridge registers CLK at the first time point past 50%, which fell 40 ps late at tt on
+  the bench's 200 ps edge. A marker source with 1 ps edges on each 50% point fixed the timing but
+  made the held-node current ring, 0.2 to 0.5 uA from step to step in quiet periods against 0.01
+  to 0.03 uA before. Settle at the crossing ff, 1.62 V, 85 C with slow passives then read
+  47.9 ns, because its ideal response follows that current. The benches' marker now ramps over
+  the second half of each clock edge, from 1 ps past its 50% point, so it adds one time point an
+  edge and no short step. The plates then cross 50% 1 ps after the table's delay on every edge,
+  and the ringing is under 0.01 uA (scratch decks at tt with unit 0 and LSB bits 0 and 4
+  stepped, and the block run).
+- With every line launching at its own time, the block run's unit spread read 0.26% at tt and
+  0.47% at ss. step_charges resampled the held-node current on a uniform grid, which weighs each
+  plate's short current pulse by where it falls between samples. It now integrates the
+  piecewise-linear current exactly on its own time points, and the spread is back to 0.09%.
+- Block run without mismatch, and settle, before and after:
+
+  | Corner | d before | d after | d_up after | d_down after | settle before | settle after |
+  |---|---|---|---|---|---|---|
+  | tt | 1.35 ns | 1.65 ns | 1.59 ns | 1.71 ns | 33.6 ns | 33.4 ns |
+  | ss | 2.04 ns | 3.16 ns | 3.08 ns | 3.24 ns | 42.3 ns | 43.1 ns |
+  | ff | 1.13 ns | 1.16 ns | 1.13 ns | 1.19 ns | 23.4 ns | 26.5 ns |
+
+  At ss d is over the plan's 3 ns, and it is listed. At the crossings settle read 28.7 ns at ss,
+  -40 C with fast passives, 27.1 ns at ff, 85 C, 1.62 V and 43.2 ns with slow passives there
+  (24.9, 27.5 and 43.2 ns before). At ff the macro's output is the same as before within 0.04%
+  of the step from 16 ns on. What moved is the ideal response, which follows the held-node
+  current, and that current now rings on the held run's longer steps (1.7 uA from step to step
+  against 0.7 uA). The plate lines' switching current, which the kit buffers drew from VPWR, is
+  no longer in the power bench, and the controller's own never was. The block run took 84 to
+  100 s of CPU at the three corners against 150 to 168 s, without the 87 kit buffers.
 
 ## Logic flow
 
@@ -234,6 +274,45 @@ extract` or `signoff run signoff/cdac_array.toml`, C only).
   before CF_RST first closes Cf's reset at the falling edge, and its output delay now says so. It
   is driven by a buf_8 with a 4.0 ns edge at the slow corner, inside that cell's limit, and the
   flow has no slew or capacitance violation (`make flow`).
+- The plate lines first left the routed controller up to 0.25 ns apart at the slow corner and
+  0.12 ns at the fast one (flow bench, launch_spread_ns). Three causes added up. The resizer gave
+  each port the buffer it liked (clkbuf_2, clkdlybuf4s15_2, buf_2, buf_4) on loads from 29 to
+  151 fF, the placer left flops and buffers far from their pins, and a lightly loaded dfrtp's Q
+  falls about 90 ps after it rises at the slow corner. The clock tree added 70 ps of skew. A study
+  of the Liberty views with the SDC's loads found no plain buffer per load that brings rise and
+  fall within 0.11 ns at the slow corner.
+- Every UP and DN port now leaves its own dfrtp_1 through a NAND2, with its other input tied high,
+  and an inverter (flow/plates.tcl, run after the floorplan). The NAND's series NMOS delays the
+  port's rising edge by about as much as the flop's Q falls late, and it follows the flop over
+  the corners. The sizes follow the load:
+
+  | Lines | Load | NAND, inverter |
+  |---|---|---|
+  | MSB units, LSB bit 0, trim bits 0 to 3 (S <= 1) | 28 to 32 fF | nand2_8, inv_16 |
+  | LSB bits 1 and 2, trim bits 4 and 5 (S = 2 and 4) | 40 and 56 fF | nand2_8, inv_12 |
+  | LSB bit 3 (S = 8) | 88 fF | nand2_2, inv_12 |
+  | LSB bit 4 (S = 16) | 151 fF | nand2_4, inv_16 |
+
+  Each line's flop, NAND, tie cell and inverter sit side by side in one row of a band under the
+  top edge, four columns of 21 rows, with the line's pin above its column. They are placed before
+  global placement and marked FIRM, and the NAND, tie cell and inverter are dont_touch. The flop
+  stays open to the resizer, which must buffer its reset and data nets, and came out as dfrtp_1
+  on every line. The plate flops take CLK through one clkbuf_16 of their own in the middle of the
+  band. The clock tree is built from CLK only (CTS_ARGS), so that buffer is one of its sinks, and
+  its output net is left as placed.
+- On the way there: placed by the placer alone, the chains sat up to 80 um from their pins and
+  70 um from their own flops, and the spread was 0.21 ns at slow. Global connection skips
+  dont_touch cells, which left the drivers' supplies open in the first runs, so they are marked
+  only once the PDN is in. On the clock tree's own leaves the plate flops saw 25 to 38 ps of skew
+  and the spread was 0.069 to 0.082 ns at slow; with the shared buffer the skew is 10 ps.
+- As built (`make flow`): the spread is 0.067 ns at the slow corner and 0.040 ns at the fast one,
+  setup slack 0.191 ns and hold slack 0.118 ns with the 5% derate, and no violation. The design
+  area grew from 14409 to 16681 um2. At the Liberty views nearest the macro's corners the spread
+  is 0.046 ns (tt), 0.098 ns (ss) and 0.040 ns (ff), and the plates leave 1.19 to 1.24, 2.39 to
+  2.49 and 0.82 to 0.86 ns after CLK. At ss, 1.00 ns of that is the clock up to the plate flops
+  and 1.02 ns their clock-to-output. The flow bench fails on a spread over 0.1 ns at either flow
+  corner, and when a fresh run moves any delay of the committed flow/launch_delays.txt by more
+  than 0.01 ns, so `make flow` rewrites that file. Two runs of the same tree gave the same table.
 
 ## Runs outside signoff
 
