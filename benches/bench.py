@@ -21,6 +21,7 @@ TONE_BIN = 5
 WINDOW = 128
 TONE = TONE_BIN / (WINDOW * PERIOD)
 REFERENCES = {"vrefp": 1.25, "vcm": 0.9, "vrefn": 0.55}
+MACRO_DECK = ROOT / "benches" / "macro.sp"
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PROJECT_LEVELS = ["spice/logic.spice", "spice/cdac.spice", "spice/tia.spice", "spice/hebsplit.spice"]
 
@@ -95,17 +96,22 @@ def startup_file(folder):
 
 # STIMULUS
 
+def macro_section(name):
+    """The lines of one section of the macro testbench, from its capitalised label to a blank line."""
+    lines = MACRO_DECK.read_text().splitlines()
+    if f"* {name}" not in lines:
+        raise BenchError(f"{MACRO_DECK.name} has no section {name}")
+    section = []
+    for line in lines[lines.index(f"* {name}") + 1:]:
+        if not line.strip():
+            break
+        if not line.startswith("*"):
+            section.append(line + "\n")
+    return "".join(section)
+
+
 def clock_source():
-    high = PERIOD / 2 - EDGE
-    # The logic's input bridge registers CLK at the first time point past 50%, which can land tens
-    # of ps late. The marker ramps over the second half of each clock edge from 1 ps past its 50%
-    # point, and so puts a time point there; it drives nothing but its own resistor.
-    middle = CLOCK_RISE + EDGE / 2 + 1e-12
-    ramp = EDGE / 2 - 1e-12
-    return (f"vclk clk_src 0 pulse(0 {{vdd}} {CLOCK_RISE} {EDGE} {EDGE} {high} {PERIOD})\n"
-            f"rclk clk_src clk 50\n"
-            f"vclk_mid clk_mid 0 pulse(0 1 {middle:.6e} {ramp:.6e} {ramp:.6e} {PERIOD / 2 - ramp:.6e} {PERIOD})\n"
-            f"rclk_mid clk_mid 0 1k\n")
+    return macro_section("CLOCK")
 
 
 def edge_time(period_index):
@@ -138,19 +144,19 @@ def bus_sources(name, width, values, vdd, start_period=0):
 
 
 def supplies():
-    # the supply node is not called vdd: on long instance lines ngspice took it for the parameter
-    lines = ["vdd vpwr 0 {vdd}\n", "vss vss 0 0\n"]
-    for node, volts in REFERENCES.items():
-        lines.append(f"v{node} {node}_src 0 {volts}\nr{node} {node}_src {node} 20\n")
-    return "".join(lines)
+    return macro_section("SUPPLIES") + macro_section("REFERENCES THROUGH 20 OHM")
 
 
-def mixer(amplitude, phase_deg=0.0):
-    """Tone current per side with its source impedance, 5 kOhm || 0.5 pF to VCM."""
-    return (f"itonep vcm inp sin(0 {amplitude:.6e} {TONE} 0 0 {phase_deg})\n"
-            f"itonen vcm inn sin(0 {-amplitude:.6e} {TONE} 0 0 {phase_deg})\n"
-            "rmixp inp vcm 5k\ncmixp inp vcm 0.5p\n"
-            "rmixn inn vcm 5k\ncmixn inn vcm 0.5p\n")
+def mixer_impedance():
+    """The mixer's source per side, R and C to VCM, as the macro testbench defines it."""
+    found = dict(re.findall(r"^([rc]mixp) inp vcm (\S+)$", macro_section("MIXER"), re.M))
+    if set(found) != {"rmixp", "cmixp"}:
+        raise BenchError(f"no mixer source in {MACRO_DECK.name}")
+    return spice_value(found["rmixp"]), spice_value(found["cmixp"])
+
+
+def mixer_load():
+    return "".join(line + "\n" for line in macro_section("MIXER").splitlines() if line.startswith(("rmix", "cmix")))
 
 
 def includes(corner, levels=PROJECT_LEVELS, image=None):
@@ -270,7 +276,6 @@ MACRO_PINS = ("clk rst_n park trim_mode " + " ".join(f"code{bit}" for bit in ran
               + " ".join(f"trim_addr{bit}" for bit in range(4, -1, -1)) + " "
               + " ".join(f"trim_data{bit}" for bit in range(5, -1, -1))
               + " inp inn outp outn vrefp vcm vrefn vpwr vss")
-LOAD = "cloadp outp 0 2p\ncloadn outn 0 2p\nrloadp outp vcm 20k\nrloadn outn vcm 20k\n"
 
 
 def control_sources(corner, periods, codes, trim_writes=(), trim_mode=()):
@@ -310,10 +315,15 @@ def control_sources(corner, periods, codes, trim_writes=(), trim_mode=()):
 
 def macro_deck(corner, title, codes, periods, amplitude=0.0, trim_writes=(), control="", image=None,
                trim_mode=()):
-    return (f"Hebsplit macro: {title}\n" + includes(corner, image=image) + supplies() + clock_source()
-            + control_sources(corner, periods, codes, trim_writes, trim_mode) + mixer(amplitude)
-            + f"xdut {MACRO_PINS} hebsplit\n" + LOAD
-            + ".control\nset num_threads=1\n" + control + ".endc\n.end\n")
+    """The macro testbench (benches/macro.sp) with this run's cells, sources and analysis beside it."""
+    folder = corner.folder
+    (folder / "macro_cells.spice").write_text(includes(corner, image=image))
+    (folder / "macro_sources.spice").write_text(
+        f"* {title}\n.param tone_amplitude={amplitude:.6e}\n"
+        + control_sources(corner, periods, codes, trim_writes, trim_mode))
+    control = re.sub(r"^quit$", "rusage all\nquit", control, count=1, flags=re.M)
+    (folder / "macro_control.spice").write_text(".control\nset num_threads=1\n" + control + ".endc\n")
+    return MACRO_DECK.read_text()
 
 
 def held_deck(corner, title, codes, periods, control="", trim_writes=()):
@@ -549,16 +559,44 @@ def transient(stop):
 
 MODEL_KEYS = ([f"q_msb{k}" for k in range(31)] + [f"q_lsb{b}" for b in range(5)]
               + [f"q_trim{b}" for b in range(6)] + ["d_ns"])
+TIA_KEYS = ["a0", "wu", "rf", "cf", "csum", "rmix", "cmix"]
 
 
 def write_params(corner, params, name="model_params.txt"):
+    """The model's parameters file. The TIA's go in where the loop run gave them."""
     path = corner.folder / name
     keys = MODEL_KEYS + ["k_step", "bank_ratio"]
     missing = [key for key in keys if key not in params]
     if missing:
         raise BenchError(f"no block run gave {', '.join(missing)}")
-    path.write_text("".join(f"{key} = {params[key]:.9e}\n" for key in keys))
+    tia = [key for key in TIA_KEYS if key in params]
+    if tia and len(tia) != len(TIA_KEYS):
+        raise BenchError(f"the loop run gave only {', '.join(tia)}")
+    path.write_text("".join(f"{key} = {params[key]:.9e}\n" for key in keys + tia))
     return path
+
+
+# TIA FOR THE MODEL
+
+LOOP_FIGURES = ("dc_gain_maxload_db", "gbw_dominant_maxload_mhz", "rf_ohm", "cf_pf", "csum_pf")
+
+
+def tia_params(corner):
+    """The amplifier and the summing node at this corner, from the loop run (benches/loop.sp).
+
+    A0 and the dominant pole's gain-bandwidth are the amplifier's into its feedback network with
+    the bench's load, as the macro decks load it; Rf, Cf and the node's capacitance are taken at the tone.
+    """
+    title, body = (ROOT / "benches" / "loop.sp").read_text().split("\n", 1)
+    log = run_deck(corner, "loop", f"{title}\n" + includes(corner, levels=[]) + body)
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", log, re.M))
+    missing = [name for name in LOOP_FIGURES if name not in printed]
+    if missing:
+        raise BenchError(f"the loop run printed no {', '.join(missing)}")
+    value = {name: float(printed[name]) for name in LOOP_FIGURES}
+    return {"a0": 10 ** (value["dc_gain_maxload_db"] / 20), "wu": 2 * np.pi * value["gbw_dominant_maxload_mhz"] * 1e6,
+            "rf": value["rf_ohm"], "cf": value["cf_pf"] * 1e-12, "csum": value["csum_pf"] * 1e-12,
+            "rmix": mixer_impedance()[0], "cmix": mixer_impedance()[1]}
 
 
 def model_table(corner, params):
@@ -611,9 +649,8 @@ def tone_reference(corner, code=512):
     deck = (f"Hebsplit tone alone at the tone frequency\n" + includes(corner, ["spice/cdac.spice", "spice/tia.spice"])
             + supplies() + parked_code_sources(code) + "vlsbrst lsb_rst 0 0\n"
             + f"xcdac inp inn {ups} {downs} lsb_rst vrefp vcm vrefn vpwr vss cdac\n"
-            + "xtia inp inn outp outn vcm vss vss vpwr vss tia\n" + LOAD
-            + "itonep vcm inp dc 0 ac 0.5 -90\nitonen vcm inn dc 0 ac 0.5 90\n"
-            + "rmixp inp vcm 5k\ncmixp inp vcm 0.5p\nrmixn inn vcm 5k\ncmixn inn vcm 0.5p\n"
+            + "xtia inp inn outp outn vcm vss vss vpwr vss tia\n" + macro_section("LOAD")
+            + "itonep vcm inp dc 0 ac 0.5 -90\nitonen vcm inn dc 0 ac 0.5 90\n" + mixer_load()
             + ".control\nset num_threads=1\n"
             + f"ac lin 1 {TONE} {TONE}\n"
             + "print vr(outp,outn) vi(outp,outn)\nquit\n.endc\n.end\n")
@@ -635,41 +672,44 @@ def output_bin(corner, start, name="out.txt"):
                             periods=WINDOW, bin_index=TONE_BIN)
 
 
-def model_steps(corner, params, codes):
-    """Launch times (from the first code's edge) and charges of every step, from the model."""
+def model_replica(corner, params, codes, start, name="model"):
+    """The replica's output bin at the tone from the model, and the model run's CPU time.
+
+    codes[0] is registered at the edge of period RESET_PERIODS, as in the macro decks.
+    """
     image = ROOT / "build" / "model" / "hebsplit_model.vvp"
     if not image.is_file():
         raise BenchError(f"{image} is missing: run make model")
-    path = write_params(corner, params)
-    code_file = corner.folder / "model_codes.txt"
+    path = write_params(corner, params, f"{name}_params.txt")
+    code_file = corner.folder / f"{name}_codes.txt"
     code_file.write_text("".join(f"{int(code)}\n" for code in codes))
-    out = corner.folder / "model_steps.txt"
-    out.unlink(missing_ok=True)
+    steps = corner.folder / f"{name}_steps.txt"
+    tone = corner.folder / f"{name}_tone.txt"
+    tone.unlink(missing_ok=True)
+    before = cpu_children()
     result = subprocess.run(["vvp", "-n", str(image), f"+params={path}", f"+codes={code_file}",
-                             f"+period_ns={PERIOD * 1e9}", f"+out={out}"],
+                             f"+period_ns={PERIOD * 1e9}", f"+out={steps}", f"+tone={tone}",
+                             f"+first_edge_ns={edge_time(RESET_PERIODS) * 1e9:.6f}",
+                             f"+window_start_ns={start * 1e9:.6f}", f"+window_periods={WINDOW}",
+                             f"+tone_bin={TONE_BIN}"],
                             cwd=corner.folder, capture_output=True, text=True)
-    if result.returncode != 0 or not out.is_file():
+    cpu = cpu_children() - before
+    if result.returncode != 0 or not tone.is_file():
         raise BenchError(f"the model failed: {result.stdout[-300:]} {result.stderr[-300:]}")
-    rows = [line.split() for line in out.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    if len(rows) != len(codes) or any(len(row) != 3 for row in rows):
-        raise BenchError("the model wrote an unexpected step file")
-    launch = np.array([float(row[1]) for row in rows]) * 1e-9
-    charge = np.array([float(row[2]) for row in rows])
-    return launch, charge
+    found = dict(re.findall(r"^(\w+) = (\S+)$", tone.read_text(), re.M))
+    if not {"output_re", "output_im"} <= set(found):
+        raise BenchError(f"the model wrote no output at the tone into {tone.name}")
+    return complex(float(found["output_re"]), float(found["output_im"])), cpu
 
 
-def impulse_bin(launch, charge, start):
-    """Bin of a train of charge impulses, the same transform as measure.tone_bin."""
-    window = WINDOW * PERIOD
-    inside = (launch >= start) & (launch < start + window)
-    omega = 2 * np.pi * TONE
-    return 2.0 * np.sum(charge[inside] * np.exp(-1j * omega * (launch[inside] - start))) / window
+def cpu_children():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def print_cpu():
     """CPU time of every simulator and model run this bench started."""
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+    print(f"cpu_s = {cpu_children():.1f}")
 
 
 def command(main, name):

@@ -32,6 +32,13 @@ def main():
     shifted = measure.cancellation_db(reference * bench.tone_bin_of_current(amplitude, start + 2e-9),
                                       bench.output_bin(corner, start + 2e-9))
 
+    # the datasheet's spectrum reads the window and both tone bins back
+    figures = {"window_start_s": start, "window_periods": bench.WINDOW, "tone_bin": bench.TONE_BIN,
+               "alone_re": alone.real, "alone_im": alone.imag,
+               "together_re": together.real, "together_im": together.imag}
+    (corner.folder / "bins.txt").write_text("".join(f"{name} = {float(value):.17g}\n"
+                                                    for name, value in figures.items()))
+
     print(f"tone_ua = {amplitude * 1e6:.4f}")
     print(f"code_min = {codes.min()}")
     print(f"code_max = {codes.max()}")

@@ -5,10 +5,14 @@ Loop gain of the TIA with its feedback network
 Vdd vdd 0 {vdd}
 
 * FEEDBACK NETWORK AND MIXER PER SIDE
-.subckt side sum out vcm vdd
+.subckt feedback sum out vdd
 XRF rfend out 0 sky130_fd_pr__res_high_po W=2 L=14.15 mult=1 m=1
 XSW sum rfend out 0 0 vdd 0 fbsw  ; trim-mode switches, in normal mode
 XCF sum out sky130_fd_pr__cap_mim_m3_1 W=24.35 L=24.35 MF=1 m=1
+.ends
+
+.subckt side sum out vcm vdd
+XFB sum out vdd feedback
 Rmix sum vcm 5k
 Cmix sum vcm 0.5p
 .ends
@@ -66,6 +70,33 @@ RLBN obn vcm {rload}
 CLBP obp 0 {cload}
 CLBN obn 0 {cload}
 
+* SUMMING NODE AND FEEDBACK AT THE TONE
+* The array and a feedback network per side, their summing-node ends driven and their output
+* ends held, give the node's own admittance; the amplifier's inputs add the current that the
+* copy above draws from its drive. A lone network beside them, driven at its output end, gives Rf
+* and Cf as the current that reaches its held summing-node end. Driven the other way round it
+* reads 0.11% less Rf at ss: the Rf switch, biased a few mV off zero, is not reciprocal.
+Vrefs refs 0 0.9
+Rrefs refs vcms 20
+XFSP sp osp vdd feedback
+XFSN sn osn vdd feedback
+XARRS sp sn lsbsp lsbsn
++ vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms
++ vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms
++ vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms
++ vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms
++ vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms vcms
++ vcms vcms vcms vcms vcms 0 cdac_array
+RARRSP lsbsp vcms 1G
+RARRSN lsbsn vcms 1G
+Vsp sp vcms dc 0 ac 0
+Vsn sn vcms dc 0 ac 0 180
+Vop osp vcms dc 0
+Von osn vcms dc 0
+XFALONE fsum fout vdd feedback
+Vfs fsum vcms dc 0
+Vfo fout vcms dc 0 ac 0
+
 * Both copies start from the working point. Without it the operating point at ss falls back
 * to a transient search, which can leave the amplifier in its start-up latch.
 .nodeset v(np)=0.9 v(nn)=0.9 v(op)=0.9 v(on)=0.9 v(xp.gp)=0.9 v(xp.gn)=0.9
@@ -78,6 +109,14 @@ set num_threads=1
 op
 let out_cm_mv = ((v(np)+v(nn))/2 - v(xp.vcm))*1e3
 set outcm = "$&out_cm_mv"
+let sum_dc = (v(xp.gn)+v(xp.gp))/2 - v(xp.vcm)
+let out_dc = (v(np)+v(nn))/2 - v(xp.vcm)
+set sumdc = "$&sum_dc"
+set outdc = "$&out_dc"
+let load_r = @rlbp[resistance]
+let load_c = @clbp[capacitance]
+set loadr = "$&load_r"
+set loadc = "$&load_c"
 setplot const
 
 let k = 0
@@ -106,6 +145,10 @@ while k < 2
   meas ac a0 find ampdb at=1e3
   meas ac fu when ampdb=0 fall=1
   let fuk = fu/1e6
+  * gain-bandwidth of the dominant pole alone: |A| f at 1 MHz, where the gain falls at 20 dB a
+  * decade; the unity-gain frequency sits 15% higher, lifted by the compensation's zero
+  meas ac a1m find ampdb at=1e6
+  let gbdk = 10^(a1m/20)
 
   * current injection
   alter @vpp[acmag]=0
@@ -119,10 +162,12 @@ while k < 2
     let tvi = ac1.tv
     let a0k = ac1.a0
     let fuk2 = ac1.fuk
+    let gbdk2 = ac1.gbdk
   else
     let tvi = ac3.tv
     let a0k = ac3.a0
     let fuk2 = ac3.fuk
+    let gbdk2 = ac3.gbdk
   end
   let tloop = (tvi*ti-1)/(tvi+ti+2)
   let tdb = db(tloop)
@@ -133,18 +178,47 @@ while k < 2
   let pmk = 180 + phc - 360*floor(ph0/360+0.5)
   let fck = fc/1e6
   if k = 0
+    wrdata loop_gain.txt tdb tph
     set pm0 = "$&pmk"
     set a00 = "$&a0k"
     set fu0 = "$&fuk2"
+    set gd0 = "$&gbdk2"
     set fc0 = "$&fck"
   else
     set pm1 = "$&pmk"
     set a01 = "$&a0k"
     set fu1 = "$&fuk2"
+    set gd1 = "$&gbdk2"
     set fc1 = "$&fck"
   end
   let k = k + 1
 end
+
+* NODE ADMITTANCES AT THE TONE, per side for 1 V differential
+* With the external load back on the amplifier copy, whose inputs swing against its gain as they
+* do in the closed loop. The networks sit where the closed loop holds their ends: the Rf switch's
+* on-resistance at ss moves by 0.2% with the 7 mV that the summing nodes sit below VCM.
+alter @rlbp[resistance]=$loadr
+alter @rlbn[resistance]=$loadr
+alter @clbp[capacitance]=$loadc
+alter @clbn[capacitance]=$loadc
+alter @vsp[dc]=$sumdc
+alter @vsn[dc]=$sumdc
+alter @vop[dc]=$outdc
+alter @von[dc]=$outdc
+alter @vfs[dc]=$sumdc
+alter @vfo[dc]=$outdc
+alter @vsp[acmag]=0.5
+alter @vsn[acmag]=0.5
+alter @vfo[acmag]=1
+ac lin 1 781.25k 781.25k  ; the specification's tone
+let node = -(i(vsp)-i(vsn)) - (i(vdp)-i(vdn))
+let net = i(vfs)
+let omega = 2*pi*real(frequency)
+let rf_ohm = 1/real(net)
+let cf_pf = imag(net)/omega*1e12
+let csum_pf = imag(node-net)/omega*1e12
+let gsum_us = real(node-net)*1e6
 
 let dc_gain_maxload_db = $a00
 let dc_gain_noload_db = $a01
@@ -152,13 +226,18 @@ let pm_maxload_deg = $pm0
 let pm_noload_deg = $pm1
 let gbw_maxload_mhz = $fu0
 let gbw_noload_mhz = $fu1
+let gbw_dominant_maxload_mhz = $gd0
+let gbw_dominant_noload_mhz = $gd1
 let loop_ugf_maxload_mhz = $fc0
 let loop_ugf_noload_mhz = $fc1
 let dc_gain_db = min(dc_gain_maxload_db, dc_gain_noload_db)
 let pm_deg = min(pm_maxload_deg, pm_noload_deg)
 let gbw_mhz = min(gbw_maxload_mhz, gbw_noload_mhz)
 let out_cm_mv = $outcm
+
+
 print dc_gain_db pm_deg gbw_mhz out_cm_mv
+print rf_ohm cf_pf csum_pf gsum_us gbw_dominant_maxload_mhz gbw_dominant_noload_mhz
 print dc_gain_maxload_db dc_gain_noload_db pm_maxload_deg pm_noload_deg gbw_maxload_mhz gbw_noload_mhz loop_ugf_maxload_mhz loop_ugf_noload_mhz
 .endc
 .end

@@ -78,16 +78,6 @@ def test_codes_outside_the_range_fail():
         bench.code_levels([0, 1024])
 
 
-def test_impulse_bin_matches_the_sampled_tone():
-    amplitude = 3e-6
-    launch = np.array([bench.edge_time(n) for n in range(300)]) + 1.1e-9
-    charges = -bench.PERIOD * 2 * amplitude * np.sin(2 * np.pi * bench.TONE * launch)
-    start = launch[20] - 0.5e-9
-    replica = bench.impulse_bin(launch, charges, start)
-    tone = bench.tone_bin_of_current(amplitude, start)
-    assert abs(replica + tone) < 1e-6 * abs(tone)
-
-
 def test_tone_bin_of_current_agrees_with_the_measurement():
     amplitude = 2e-6
     start = 37e-9
@@ -186,3 +176,44 @@ def test_each_unit_takes_its_own_wiring_into_the_summing_nodes(tmp_path):
     (tmp_path / "other.spice").write_text(".subckt ota A B\n.ends\n")
     with pytest.raises(bench.BenchError):
         bench.unit_wiring(str(tmp_path / "other.spice"))
+
+
+def test_the_loop_figures_go_to_the_model_all_or_none(tmp_path):
+    corner = bench.standalone("tt", 7, tmp_path / "run")
+    params = {key: 1e-15 for key in bench.MODEL_KEYS}
+    params.update(k_step=1e-6, bank_ratio=1.0)
+    assert "a0" not in bench.write_params(corner, params).read_text()
+    tia = {"a0": 9400.0, "wu": 1.7e9, "rf": 2554.0, "cf": 1.19e-12, "csum": 3.4e-12, "rmix": 5e3, "cmix": 5e-13}
+    text = bench.write_params(corner, dict(params, **tia)).read_text()
+    assert all(f"{key} = " in text for key in tia)
+    with pytest.raises(bench.BenchError):
+        bench.write_params(corner, dict(params, a0=9400.0, wu=1.7e9))
+
+
+def test_the_macro_testbench_runs_on_the_bench_timing():
+    clock = bench.macro_section("CLOCK").split()
+    assert clock[3:5] == ["pulse(0", "{vdd}"]
+    pulse = [bench.spice_value(word.strip("()")) for word in clock[5:10]]
+    assert pulse == pytest.approx([bench.CLOCK_RISE, bench.EDGE, bench.EDGE, bench.PERIOD / 2 - bench.EDGE,
+                                       bench.PERIOD])
+    tone = [line.split()[5] for line in bench.macro_section("MIXER").splitlines() if line.startswith("itone")]
+    assert [bench.spice_value(value) for value in tone] == pytest.approx([bench.TONE] * 2)
+    for node, volts in bench.REFERENCES.items():
+        assert f"v{node} {node}_src 0 {volts:g}\n" in bench.supplies()
+        assert f"r{node} {node}_src {node} 20\n" in bench.supplies()
+
+
+def test_a_missing_section_of_the_macro_testbench_fails():
+    with pytest.raises(bench.BenchError):
+        bench.macro_section("NO SUCH SECTION")
+
+
+def test_the_macro_run_writes_its_sources_beside_the_testbench(tmp_path):
+    corner = bench.standalone("tt", 7, tmp_path / "run")
+    deck = bench.macro_deck(corner, "sources only", [0, 32, 64], 8, amplitude=1e-6,
+                            control="tran 1n 10n\nquit\n")
+    assert deck == bench.MACRO_DECK.read_text()
+    assert ".param tone_amplitude=1.000000e-06" in (corner.folder / "macro_sources.spice").read_text()
+    assert "vcode5 code5_src" in (corner.folder / "macro_sources.spice").read_text()
+    assert "rusage all\nquit" in (corner.folder / "macro_control.spice").read_text()
+    assert f".include {corner.header}" in (corner.folder / "macro_cells.spice").read_text()

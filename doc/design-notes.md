@@ -322,6 +322,16 @@ extract` or `signoff run signoff/cdac_array.toml`, C only).
   folder and points SPICE_USERINIT_DIR at it (tests/test_bench.py checks that a stand-alone run
   reads it, and that a deck elsewhere does not).
 
+## Macro testbench
+
+The whole macro runs in one plain deck, benches/macro.sp, and each bench writes its cells, sources
+and analysis beside it. The circuit is the same as the one Python wrote before, but its elements
+come in another order, and ngspice's matrix and time steps follow that order. In fresh clones
+before and after the change, `make settle CORNER=ss` read 42.26 and 41.62 ns, the settle bench at
+tt 33.6 and 33.79 ns, and `make model-inl` 0.245 and 0.2475 LSB of DNL (0.198 and 0.208 LSB of
+INL). We take that as the numerical spread of those figures: the settling time is where a slow
+tail of the error last leaves the 0.1% band, so a few uV move it by a time step or more.
+
 ## Production trim
 
 - msb_dnl, attempt 1 (trim bench at tt, three mismatch seeds, inside the CI run of the first
@@ -435,6 +445,37 @@ words stay between 28 and 32, so the ratio error no longer builds a ramp in the 
 the DNL after trim misses the specification's 0.5 LSB (0.547 LSB), because the rule leaves the mean
 transition error in place and the offset adds to the +0.097 LSB that the array has already.
 Within 0.5% either way every row is met, and the plan holds LSBN to 0.25% after the dummy resize.
+
+## The model's TIA
+
+The model passes the replica's charge through the TIA by solving the summing node at the tone. Per
+side, i + (v_out - v_x) Yf = v_x (Ymix + s Csum) with v_out = -A v_x and A = A0 / (1 + s A0 / wu),
+so v_out / i = -1 / (Yf (1 + 1/A) + (Ymix + s Csum) / A). Yf = 1/Rf + s Cf. Every quantity comes from
+the loop run at the corner (benches/loop.sp, which model_match runs itself), and Zmix from the
+mixer section of the macro testbench.
+
+- Attempt 1: Rf and Cf as the current into the network's held output end with its summing-node end
+  driven, and wu as the unity-gain frequency. Against the transistors' own .ac of the TIA with the
+  array (bench.tone_reference, the reference model_match used before) the model read -0.008,
+  -0.21 and +0.018% in gain and 0.054, 0.043 and 0.064 deg in phase at tt, ss and ff (scratch runs
+  of the loop deck and the reference, no mismatch, passives at nominal). Rf||Cf alone is 0.30 deg off.
+- The summing nodes sit 7 mV below VCM at ss, where the Rf switch's on-resistance moves by 0.2%
+  for it. The driven nodes now sit at the closed loop's own DC. Gain at ss: -0.11%.
+- The Rf switch, a few mV off zero bias, is not reciprocal. Driven at its output end with the
+  current read at the held summing-node end, the network reads 2526.7 Ohm at ss, and 2523.9 Ohm
+  the other way round. The first is what the summing node sees. Gain then within 0.003%.
+- The unity-gain frequency (252 MHz at ss) sits 15% above the dominant pole's gain-bandwidth,
+  which |A| f at 1 MHz gives (216 MHz at the tone). The loop deck prints that as
+  gbw_dominant_maxload_mhz and the model takes it as wu. With it the model's TIA is within 0.0013%
+  in gain and 0.0002 deg in phase of the transistors' .ac at every corner (same scratch runs).
+- The node's capacitance first came from a third amplifier in the loop deck with its summing
+  nodes driven and its outputs held. At ss, -40 C with fast passives the deck's operating point
+  then failed (gmin and source stepping, then the transient fallback), and the crossings
+  configuration stopped in CI after 151 s. The node's admittance now comes from the array and
+  the feedback networks driven alone, plus the input current of the amplifier copy that already
+  measures the gain into Rf, with the external load put back for that run. Its inputs then swing
+  against the amplifier's gain, as they do in the closed loop. The model stays within 0.003% and
+  0.0002 deg of the transistors' .ac, and the loop deck runs at all six corners.
 
 ## Cancellation
 
