@@ -9,6 +9,7 @@ import sys
 
 import numpy as np
 
+import launch_delays
 import measure
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -171,7 +172,8 @@ def includes(corner, levels=PROJECT_LEVELS, image=None):
 
 
 def cosim_copy(corner, path, image=None):
-    """A copy of a level that cosimulates logic, with its .vvp linked into the run folder.
+    """A copy of a level that cosimulates logic, with its .vvp linked into the run folder and the
+    corner's launch delays written there.
 
     ngspice lower-cases the sim_args path, so the link gets a lower-case name of its own.
     image, where given, replaces the logic's own .vvp (a bench shell around the same RTL).
@@ -186,6 +188,14 @@ def cosim_copy(corner, path, image=None):
             link.unlink()
         link.symlink_to(built)
         text = text.replace(f"$ROOT/{target}", link.name)
+
+    # the routed launch delays at this corner, in the run folder
+    for target in set(re.findall(r"^\.include \$ROOT/(flow/launch_delays\.txt)$", text, re.M)):
+        try:
+            delays = launch_delays.corner_file(corner.folder, corner.name, ROOT / target)
+        except launch_delays.LaunchError as error:
+            raise BenchError(str(error))
+        text = text.replace(f"$ROOT/{target}", delays.name)
     copy = corner.folder / path.name
     copy.write_text(text)
     return copy

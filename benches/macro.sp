@@ -21,6 +21,11 @@ rvrefn vrefn_src vrefn 20
 * 20 MHz with 200 ps edges; the codes change at the falling edges
 vclk clk_src 0 pulse(0 {vdd} 25n 200p 200p 24.8n 50n)
 rclk clk_src clk 50
+* The logic's input bridge registers CLK at the first time point past 50%, which can land tens of
+* ps late. The marker ramps over the second half of each clock edge from 1 ps past its 50% point,
+* and so puts a time point there; it drives nothing but its own resistor.
+vclk_mid clk_mid 0 pulse(0 1 25.101n 99p 99p 24.901n 50n)
+rclk_mid clk_mid 0 1k
 
 * MIXER
 * Tone current per side, 5 cycles in 128 clock periods, with the mixer's source impedance

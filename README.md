@@ -12,7 +12,7 @@ thermometer level with a word found by the production trim.
  I_tone || Zmix --> INP/INN (virtual ground)                                               v
                 +--[ota: degenerated folded cascode + CS, Miller, Rz, constant-gm bias]--> OUTP/OUTN --[cmfb]
  CLK, CODE[9:0] --> [hebsplit_ctrl] --UP/DN x42--> [refsw3 x42 per side] --> bottom plates
- TRIM_MODE          trim words x31   (kit buffers)   VREFP 1.25 / VCM 0.9 / VREFN 0.55
+ TRIM_MODE          trim words x31   (own drivers)   VREFP 1.25 / VCM 0.9 / VREFN 0.55
                     RF_OFF, CF_RST --> [fbsw]
  cdac_array, per side: TOP <- 31 x C (MSB) ; TOP <- 2C bridge -> LSBN
                        LSBN <- 1,2,4,8,16 C (LSB bank) + 63 x C/8 (trim) + dummy ; lsbrst to VCM
@@ -107,7 +107,7 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the p
 | `make model-inl` | the model's DNL and INL over 200 mismatch draws at tt, and doc/model_inl.png; about 9 CPU minutes. `make model-inl-offsets` runs the same with LSBN's total and the bridge offset |
 | `make plots` | the datasheet's curves: the loop bench at tt, ss and ff and the settle and cancel benches at tt into build/plots, then `make model-inl` and `make layout`, and benches/plots.py draws doc/loop_gain.png, doc/settle_step.png and doc/cancel_spectrum.png; about 40 CPU minutes, 25 to 29 of them the cancel run, and 25 to 30 minutes with `make -j2 plots` |
 | `make logic` | the controller's self-checking testbench and reset test in Icarus; seconds |
-| `make flow` | the controller through the stock OpenROAD flow on sky130hd, slow and fast corners; about 5 minutes |
+| `make flow` | the controller through the stock OpenROAD flow on sky130hd, slow and fast corners, and rewrites flow/launch_delays.txt, the launch delays that the transients read; about 5 minutes |
 | `make test` | the CI run: `signoff run` on every configuration in signoff/, pytest, then the pending list; 71 minutes on 8 cores in the run above (4284 s) |
 
 CI runs `bash .ci/run`, which installs what it uses and calls `make test`.
