@@ -56,6 +56,19 @@ def read_figures(path, names):
     return found
 
 
+def read_table(path, columns, rows):
+    """A table of finite numbers with this many columns and at least this many rows."""
+    try:
+        raw = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise PlotError(f"{path}: {error}") from error
+    if raw.shape[1] != columns or raw.shape[0] < rows:
+        raise PlotError(f"{path}: expected {columns} columns and {rows} rows at least, got {raw.shape}")
+    if not np.all(np.isfinite(raw)):
+        raise PlotError(f"{path}: a value is not finite")
+    return raw
+
+
 # LOOP GAIN
 
 def read_loop_gain(path):
@@ -64,14 +77,7 @@ def read_loop_gain(path):
     The phase is shifted by whole turns so that it lies within half a turn of 0 at 1 kHz, as the
     deck does before it takes the phase margin.
     """
-    try:
-        raw = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise PlotError(f"{path}: {error}") from error
-    if raw.shape[1] != 4 or raw.shape[0] < 20:
-        raise PlotError(f"{path}: expected 4 columns and 20 rows at least, got {raw.shape}")
-    if not np.all(np.isfinite(raw)):
-        raise PlotError(f"{path}: a value is not finite")
+    raw = read_table(path, columns=4, rows=20)
     frequency = raw[:, 0]
     if not np.array_equal(frequency, raw[:, 2]) or np.any(np.diff(frequency) <= 0):
         raise PlotError(f"{path}: the two frequency columns differ or do not rise")
@@ -118,14 +124,9 @@ def loop_curves(runs):
 
 def read_step(path):
     """Time after the edge (s), output and ideal response (V) as the settle bench writes them."""
-    try:
-        raw = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise PlotError(f"{path}: {error}") from error
-    if raw.shape[1] != 3 or raw.shape[0] < 100:
-        raise PlotError(f"{path}: expected 3 columns and 100 rows at least, got {raw.shape}")
-    if not np.all(np.isfinite(raw)) or np.any(np.diff(raw[:, 0]) <= 0):
-        raise PlotError(f"{path}: a value is not finite or the time does not rise")
+    raw = read_table(path, columns=3, rows=100)
+    if np.any(np.diff(raw[:, 0]) <= 0):
+        raise PlotError(f"{path}: the time does not rise")
     return raw[:, 0], raw[:, 1], raw[:, 2]
 
 
