@@ -24,7 +24,7 @@ blocks on the schematic, from the runs named in the README's table of results.
      - Rf 2.5 kOhm of res_high_po and Cf 1.2 pF of MIM: 3.00 ns at tt, 3.72 ns at ss and
        2.35 ns at ff (loop bench network).
      - settle bench at every corner, and in the crossings configuration at ff, 85 C, 1.62 V
-       with res and cap high, where Rf x Cf is largest: 43.0 ns in the CI run.
+       with res and cap high, where Rf x Cf is largest: 42.7 ns in the CI run.
    * - R2
      - A 50 deg margin rings, so a step reaches 0.1% late.
      - serious
@@ -48,7 +48,7 @@ blocks on the schematic, from the runs named in the README's table of results.
      - array bench prints d_ns, d_up_ns and d_down_ns. tests/test_bench.py shows that codes
        computed without the delay lose the depth (under 45 dB). The model_match bench prints
        phase_err_zero_delay_deg, the model's phase with d forced to 0, beside phase_err_deg at
-       every corner: 0.40, 0.60 and 0.33 deg against 0.017, 0.017 and 0.017 deg at tt, ss and
+       every corner: 0.48, 0.91 and 0.34 deg against 0.012, 0.019 and 0.015 deg at tt, ss and
        ff in the CI run.
    * - R5
      - Trim words that accumulate every error carry the ratio error as a ramp and saturate.
@@ -74,8 +74,8 @@ blocks on the schematic, from the runs named in the README's table of results.
      - Switch legs are S fingers of one width, so R_on x C matches within 4% from S = 1 to 16
        at every corner. The trim holds each step on Cf in trim mode and samples it 20 ns after
        the edge, so skew only moves the charge's arrival.
-     - refsw3 bench, row switch_match. trim bench on three mismatch seeds at tt (0.121, 0.159
-       and 0.096 LSB in the CI run). Open: `make -j2 trim-skew` on the extracted array trims the
+     - refsw3 bench, row switch_match. trim bench on three mismatch seeds at tt (0.105, 0.130
+       and 0.075 LSB in the CI run). Open: `make -j2 trim-skew` on the extracted array trims the
        array without mismatch to words 23 to 32 rather than 32 +- 1, and 100 ps on the LSB-bank
        drivers moves words by up to 4 codes, from the layout's wiring gradient and the reference
        bounce reaching the mixer (design notes, Production trim).
@@ -107,7 +107,7 @@ blocks on the schematic, from the runs named in the README's table of results.
        period at LSBN. The ss operating point of that bench fails and is listed open. The
        faults group plants the bleed's gates on VSS (tests/faults/lsbn_bleed_gate.patch), which
        makes each bleed 0.7 to 0.9 MOhm. The block run then reads LSBN's relaxation into the LSB
-       bits, and model_dnl reads 0.550 LSB against 0.248 LSB without the fault in the CI run,
+       bits, and model_dnl reads 0.658 LSB against 0.157 LSB without the fault in the CI run,
        so the row catches it.
    * - S2
      - Cosimulated logic has no gate delay, so the phase rows miss it.
@@ -216,7 +216,7 @@ blocks on the schematic, from the runs named in the README's table of results.
      - Warm-up cut from 16 to 4 periods, shown from the output (the window's bin moves by under
        -110 dB of the tone once it starts 4 periods after reset). Each run's log holds
        ngspice's account of its time points and iterations. No solver setting passed the
-       accuracy test, so the runs are not yet under 20 CPU minutes (28 to 35 for cancel and
-       model_match, 38 to 47 for trim under CI's load, array extracted); CI took 69 and 78
-       minutes (README). Open.
+       accuracy test. With the routed launch delays the plate buffers left the transients, and
+       at tt under CI's load cancel takes 20, model_match 19 and trim 29 CPU minutes a seed;
+       CI took 41 minutes (README). Open against the 30-minute aim.
      - CPU time of each bench printed as cpu_s; CI's wall time in the closing note.

@@ -35,7 +35,7 @@ doc/design-notes.md.
 
 Every figure below is from transistors, with the capacitor array extracted from its layout
 (capacitance only) and the other blocks on the schematic, simulated in ngspice with the kit's
-combined models and reltol 1e-4, in the clean-clone CI run of `bash .ci/run` at commit f0fcb66
+combined models and reltol 1e-4, in the clean-clone CI run of `bash .ci/run` at commit 2fad7cf
 (its spec/values.csv and each bench's log). The model rows come from the real-number model and
 the logic rows from Icarus and the stock OpenROAD flow. Rows of the specification that are not met
 or not built yet stand in signoff/pending, which CI prints.
@@ -46,26 +46,27 @@ or not built yet stand in signoff/pending, which CI prints.
 | phase_margin (loop), worse of no load and 2 pF / 20 kOhm | >= 45 deg | 61.8 | 65.9 | 57.4 | (same run) |
 | cmfb_pm (cmfb) | >= 45 deg | 57.7 | 60.2 | 55.4 | under 5 s |
 | startup (startup), ramp 10 ns / 10 us | <= 10 us | 0.25 / 0.0008 | 0.25 / 0.0006 | 0.25 / 0.0013 | under 15 s |
-| settle (settle), 128-LSB step | <= 45 ns | 33.8 | 41.6 | 23.3 | 195 s |
-| msb_lsb_ratio (array) | <= 1 % | -0.13 | -0.10 | +0.39 | 327 s |
-| d, clock to charge centroid (array) | | 1.34 ns | 2.08 ns | 1.11 ns | (same run) |
-| power (power) | <= 6 mW | 3.96 | | | 350 s |
-| cancel_typ, cancel, cancel_50 (cancel) | >= 46 dB tt, >= 40 dB, 50 dB stretch | 68.5 | 60.0 | 58.7 | 1733 s |
-| model_gain (model_match), the model's own TIA | <= 0.3 % | 0.049 | 0.110 | 0.115 | 1604 s |
-| model_phase (model_match) | <= 0.2 deg | 0.017 | 0.012 | 0.018 | (same run) |
-| msb_dnl (trim), three mismatch seeds at tt | <= 0.5 LSB | 0.121, 0.159, 0.096 | | | 2287 to 2363 s |
-| charge_loss_typ, charge_loss (linearity), 128 against 16 LSB | <= 0.25 % tt, <= 0.5 % | 0.09 | 0.23 | 0.15 | 443 s |
-| step_model (linearity), model against transistors, 16 to 128 LSB | <= 0.1 % | 0.029 | 0.033 | 0.076 | (same run) |
+| settle (settle), 128-LSB step | <= 45 ns | 33.4 | 43.1 | 26.7 | 104 s |
+| msb_lsb_ratio (array) | <= 1 % | +0.03 | +0.02 | +0.13 | 125 s |
+| d, clock to charge centroid (array), routed launch delays | | 1.65 ns | 3.18 ns | 1.17 ns | (same run) |
+| power (power) | <= 6 mW | 3.94 | | | 284 s |
+| cancel_typ, cancel, cancel_50 (cancel) | >= 46 dB tt, >= 40 dB, 50 dB stretch | 63.8 | 58.6 | 59.3 | 1177 s |
+| model_gain (model_match), the model's own TIA | <= 0.3 % | 0.080 | 0.129 | 0.119 | 1124 s |
+| model_phase (model_match) | <= 0.2 deg | 0.012 | 0.019 | 0.015 | (same run) |
+| msb_dnl (trim), three mismatch seeds at tt | <= 0.5 LSB | 0.105, 0.130, 0.075 | | | 1714 to 1734 s |
+| charge_loss_typ, charge_loss (linearity), 128 against 16 LSB | <= 0.25 % tt, <= 0.5 % | 0.13 | 0.16 | 0.10 | 201 s |
+| step_model (linearity), model against transistors, 16 to 128 LSB | <= 0.1 % | 0.059 | 0.011 | 0.041 | (same run) |
 | switch_match (refsw3), R_on x C spread, S = 1 to 16 | <= 10 % | 0.001 | 3.97 | 1.09 | under 5 s |
-| model_dnl, model_inl, model_inl_raw (model_inl), 200 draws at tt | <= 0.5, 1, 1 LSB | 0.248, 0.208, 0.506 | | | 519 s |
+| model_dnl, model_inl, model_inl_raw (model_inl), 200 draws at tt | <= 0.5, 1, 1 LSB | 0.157, 0.104, 0.461 | | | 305 s |
 | logic_bench, logic_reset (logic) | 0, 0 | 0, 0 | | | 3 s |
-| flow_violations, flow_setup, flow_hold (flow), slow and fast with 5% derate | 0, >= 0, >= 0 ns | 0, 0.060, 0.114 | | | 291 s (228 s wall on 2 threads) |
+| flow_violations, flow_setup, flow_hold (flow), slow and fast with 5% derate | 0, >= 0, >= 0 ns | 0, 0.191, 0.118 | | | 410 s (288 s wall on 2 threads) |
 
 charge_loss_typ, charge_loss, step_model and switch_match are rows of the project's own (the plan's
 budgets), not the specification's. The cancel bench also prints the depth on a window 2 ns later
-(68.53, 60.04 and 58.74 dB), and model_match the phase error with the delay d forced to 0 (0.40,
-0.60 and 0.33 deg) and the model's speed against the transistors' on the same codes (model_speedup,
-41000 to 66000). The trim words came out from 22 to 32 on the three seeds, none saturated. The
+(63.84, 58.56 and 59.30 dB), and model_match the phase error with the delay d forced to 0 (0.48,
+0.91 and 0.34 deg) and the model's speed against the transistors' on the same codes (model_speedup,
+23000 to 57000). The trim words came out from 28 to 32 on the three seeds, none saturated. The flow
+bench gives a launch spread of 0.067 ns at slow and 0.040 ns at fast (at most 0.1 ns). The
 CPU time is that of the simulator and model runs of one bench at tt under CI's load, as the
 command benches print it (cpu_s). signoff ended SIGNOFF PASS on all three configurations.
 
@@ -84,7 +85,7 @@ limits, from the same CI run:
 | cross_phase_margin | >= 45 deg | 57.9 | 55.8 | 64.6 |
 | cross_cmfb_pm | >= 45 deg | 51.6 | 56.0 | 63.3 |
 | cross_startup, ramp 10 ns | <= 10 us | 0.22 | 0.26 | 0.30 |
-| cross_settle | <= 45 ns | 25.7 | 27.6 | 43.0 |
+| cross_settle | <= 45 ns | 26.6 | 27.9 | 42.7 |
 | cross_out_cm | within 30 mV | -21.3 | -24.9 | -0.5 |
 | cross_switch_match | <= 10 % | 3.97 | 2.06 | 2.06 |
 
@@ -108,6 +109,6 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the p
 | `make plots` | the datasheet's curves: the loop bench at tt, ss and ff and the settle and cancel benches at tt into build/plots, then `make model-inl` and `make layout`, and benches/plots.py draws doc/loop_gain.png, doc/settle_step.png and doc/cancel_spectrum.png; about 40 CPU minutes, 25 to 29 of them the cancel run, and 25 to 30 minutes with `make -j2 plots` |
 | `make logic` | the controller's self-checking testbench and reset test in Icarus; seconds |
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd, slow and fast corners, and rewrites flow/launch_delays.txt, the launch delays that the transients read; about 5 minutes |
-| `make test` | the CI run: `signoff run` on every configuration in signoff/, pytest, then the pending list; 71 minutes on 8 cores in the run above (4284 s) |
+| `make test` | the CI run: `signoff run` on every configuration in signoff/, pytest, then the pending list; 41 minutes on 8 cores in the run above (2476 s) |
 
 CI runs `bash .ci/run`, which installs what it uses and calls `make test`.

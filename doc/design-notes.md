@@ -539,3 +539,9 @@ mixer section of the macro testbench.
   and model_inl (660 CPU s), took 4666 s (78 minutes), with the two 48-minute trim runs of
   `make -j2 trim-skew` on the machine for most of it. Under that load cancel took 2075 s,
   model_match 2031 s and trim 2769 to 2837 s of CPU at tt.
+- The clean-clone CI run at f0fcb66 (the model's own TIA and the macro testbench) took 4284 s
+  (71 minutes), with cancel at 1733 s, model_match at 1604 s and trim at 2287 to 2363 s at tt.
+- With the routed launch delays the kit's plate buffers and clock buffer left the transients,
+  whose drivers the routed delays already hold. The clean-clone CI run at 2fad7cf took 2476 s
+  (41 minutes): cancel 1177 s, model_match 1124 s and trim 1714 to 1734 s at tt, the array's
+  block run 125 s against 327 s.
