@@ -37,7 +37,9 @@ build/model_inl: benches/plots.py draws the first three, benches/plot_model_inl.
 DNL and INL, and layout/plot_layout.py the layout from its GDS. Every simulation behind them ran
 at commit ee39cf4 on transistors, with the capacitor array extracted from its layout (capacitance
 only) and the other blocks on the schematic, except the DNL and INL, which come from the model.
-Each run gave its rows of the results again, to the digits given there.
+These runs came before the routed launch delays went into the transients, so their figures
+are those of that commit (cancellation 67.5 dB and settling 33.6 ns at tt), not those of the
+results table above. `make plots` has not been run since.
 
 ![Loop gain and phase of the TIA at tt, ss and ff](loop_gain.png)
 
