@@ -35,11 +35,10 @@ mismatch draws at tt) and the logic rows (Icarus and the stock OpenROAD flow).
 The pictures are drawn by `make plots` from the benches' own run folders in build/plots and
 build/model_inl: benches/plots.py draws the first three, benches/plot_model_inl.py the model's
 DNL and INL, and layout/plot_layout.py the layout from its GDS. Every simulation behind them ran
-at commit ee39cf4 on transistors, with the capacitor array extracted from its layout (capacitance
+at commit a315ec1 on transistors, with the capacitor array extracted from its layout (capacitance
 only) and the other blocks on the schematic, except the DNL and INL, which come from the model.
-These runs came before the routed launch delays went into the transients, so their figures
-are those of that commit (cancellation 67.5 dB and settling 33.6 ns at tt), not those of the
-results table above. `make plots` has not been run since.
+Each run gave its rows of the results again, to the digits given there (cancellation 63.849 dB
+and settling 33.389 ns at tt, as in the CI run).
 
 ![Loop gain and phase of the TIA at tt, ss and ff](loop_gain.png)
 
@@ -55,7 +54,7 @@ larger, so the results give the loaded pass.
 Differential output for the step from code 512 to 640 at tt, against the ideal response of Rf and
 Cf to the current that the same codes push into summing nodes held at VCM (settle bench,
 `signoff sim signoff/hebsplit.toml settle --corner tt`). The lower panel gives the difference as
-a fraction of the ideal response's peak (266.6 mV), with the 0.1% band. The dashed line marks
+a fraction of the ideal response's peak (265.8 mV), with the 0.1% band. The dashed line marks
 the settling time of the results, from which the output stays inside the band.
 
 ![Output spectrum at tt with the replica, against the tone alone](cancel_spectrum.png)
