@@ -594,9 +594,10 @@ def tia_params(corner):
     if missing:
         raise BenchError(f"the loop run printed no {', '.join(missing)}")
     value = {name: float(printed[name]) for name in LOOP_FIGURES}
+    rmix, cmix = mixer_impedance()
     return {"a0": 10 ** (value["dc_gain_maxload_db"] / 20), "wu": 2 * np.pi * value["gbw_dominant_maxload_mhz"] * 1e6,
             "rf": value["rf_ohm"], "cf": value["cf_pf"] * 1e-12, "csum": value["csum_pf"] * 1e-12,
-            "rmix": mixer_impedance()[0], "cmix": mixer_impedance()[1]}
+            "rmix": rmix, "cmix": cmix}
 
 
 def model_table(corner, params):

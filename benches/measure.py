@@ -47,6 +47,16 @@ def _interpolate(time, value, grid):
     return np.interp(grid, time[keep], value[keep])
 
 
+def _window(time, value, start, stop):
+    """The piecewise-linear waveform cut to [start, stop]: its corners, with the two ends
+    interpolated, and the width of each segment between them."""
+    inside = (time > start) & (time < stop)
+    edges = np.concatenate(([start], time[inside], [stop]))
+    levels = np.concatenate(([_interpolate(time, value, [start])[0]], value[inside],
+                             [_interpolate(time, value, [stop])[0]]))
+    return edges, levels, np.diff(edges)
+
+
 # TONE BIN
 
 def _segment_weights(theta):
@@ -75,11 +85,7 @@ def tone_bin(time, value, start, period, periods=128, bin_index=5):
     stop = start + window
     if start < time[0] or stop > time[-1] * (1 + 1e-12):
         raise MeasureError("the waveform does not cover the window")
-    inside = (time > start) & (time < stop)
-    edges = np.concatenate(([start], time[inside], [stop]))
-    levels = np.concatenate(([_interpolate(time, value, [start])[0]], value[inside],
-                             [_interpolate(time, value, [stop])[0]]))
-    width = np.diff(edges)
+    edges, levels, width = _window(time, value, start, stop)
     keep = width > 0
     omega = 2 * np.pi * bin_index / window
     whole, ramp = _segment_weights(omega * width[keep])
@@ -152,11 +158,8 @@ def step_charges(time, current, edges, period):
         stop = edge + period
         if edge < time[0] or stop > time[-1] * (1 + 1e-12):
             raise MeasureError(f"the window at {edge} s lies outside the waveform")
-        inside = (time > edge) & (time < stop)
-        points = np.concatenate(([edge], time[inside], [stop])) - edge
-        levels = np.concatenate((np.interp([edge], time, current), current[inside],
-                                 np.interp([stop], time, current)))
-        width = np.diff(points)
+        points, levels, width = _window(time, current, edge, stop)
+        points = points - edge
         left, right = levels[:-1], levels[1:]
         charge = np.sum(width * (left + right) / 2)
         # the first moment of each linear segment, exactly
