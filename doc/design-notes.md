@@ -339,6 +339,19 @@ tail of the error last leaves the 0.1% band, so a few uV move it by a time step 
   onto a grid, which follows where the simulator put its time points. Every row held with margin
   (limit 1% and 0.25% at tt, 0.5% at every corner). measure.step_charges now integrates the
   current exactly over the simulator's own points (Logic flow, launch delays).
+- Open: measure.step_areas (the compression run's step areas, hence k_step, bank_ratio and the
+  linearity rows, and the trim bench's normal-mode cross-check) and measure.window_mean still
+  resample onto a uniform grid of 4001 and 20001 points. They carry the same dependence on the
+  simulator's time points, which the linearity bench showed (0.18 against 0.09% at tt). Moving
+  them to the exact integral of step_charges and tone_bin moves those figures, so it waits for a
+  CI run of its own.
+
+
+## Pictures
+
+- The first full `make plots` failed in its drawing step: the cancel bench wrote its tone bins with
+  Python's repr of NumPy values (np.float64(...)), which benches/plots.py refused as unreadable.
+  The bench now writes plain numbers, and the reader still fails on anything else.
 
 ## Production trim
 
