@@ -201,8 +201,8 @@ blocks on the schematic, from the runs named in the README's table of results.
        the macro testbench. Rf || Cf alone is 0.30 deg off; the full equation is within 0.0013%
        and 0.0002 deg of the transistors' .ac at tt, ss and ff (design notes, The model's TIA).
      - model_match at every corner, which now holds the model's own output at the tone against
-       the transistors' and prints the model's speed against theirs (model_speedup, about 43000
-       at tt). Figures in the README's table of results.
+       the transistors' and prints the model's speed against theirs (model_speedup, 57000
+       at tt in the CI run). Figures in the README's table of results.
    * - D3
      - Edges alone cannot cut the loss under 0.1% at ss without breaking settle, and a wider
        pair at equal GBW costs gain.
