@@ -224,16 +224,12 @@ def run_deck(corner, name, text):
     return body
 
 
-def code_levels(codes):
-    codes = np.asarray(codes, dtype=int)
-    if np.any(codes < 0) or np.any(codes > 1023):
-        raise BenchError("a code lies outside 0..1023")
-    return codes
-
-
 # CANCEL CODES
 
-def tone_amplitude(charge_table, low=10, high=1013, margin=0.5):
+CODE_LOW, CODE_HIGH = 10, 1013   # the tone's codes keep clear of the table's ends
+
+
+def tone_amplitude(charge_table, low=CODE_LOW, high=CODE_HIGH, margin=0.5):
     """Largest tone current per side whose compensated codes stay within low..high.
 
     The codes integrate the tone, so their swing is T A / (2 sin(pi f T)) in charge.
@@ -244,13 +240,15 @@ def tone_amplitude(charge_table, low=10, high=1013, margin=0.5):
     return differential / 2
 
 
-def compensated_codes(charge_table, amplitude, delay, periods, first_period, k_step=0.0):
+def compensated_codes(charge_table, amplitude, delay, periods, first_period, k_step=0.0,
+                      low=CODE_LOW, high=CODE_HIGH):
     """Codes whose charge steps cancel the tone at its bin.
 
     A step launched at t_n must carry -T i(t_n) (differential), so the delivered charge follows
     the running sum of that, centred in the table. A step of n LSB delivers its charge times
     (1 - k_step n^2), so each code is the one whose step brings the delivered sum nearest to it;
-    the rounding of one period is made good in the next.
+    the rounding of one period is made good in the next. A code outside low..high fails, since
+    the search would otherwise clip at the table's ends without a word.
     """
     table = np.asarray(charge_table, dtype=float)
     index = np.arange(periods)
@@ -267,7 +265,31 @@ def compensated_codes(charge_table, amplitude, delay, periods, first_period, k_s
         reach = delivered + step * (1 - k_step * (step / lsb) ** 2)
         codes.append(int(np.argmin(np.abs(reach - aim))))
         delivered = reach[codes[-1]]
-    return np.array(codes, dtype=int)
+    codes = np.array(codes, dtype=int)
+    if codes.min() < low or codes.max() > high:
+        raise BenchError(f"the tone's codes reach {codes.min()} to {codes.max()}, outside {low} to {high}")
+    return codes
+
+
+def full_scale_codes(charge_table, delay, periods, first_period, k_step=0.0, tries=8):
+    """The largest tone whose compensated codes stay within CODE_LOW..CODE_HIGH, and its codes.
+
+    Compression and the delay stretch the codes past the swing that tone_amplitude allows for,
+    so the amplitude is cut by the overshoot until the codes fit, a fixed number of times at most.
+    """
+    table = np.asarray(charge_table, dtype=float)
+    amplitude = tone_amplitude(table)
+    allowed = table[CODE_HIGH] - table[CODE_LOW]
+    for _ in range(tries):
+        try:
+            codes = compensated_codes(table, amplitude, delay, periods, first_period, k_step)
+            return amplitude, codes
+        except BenchError:
+            codes = compensated_codes(table, amplitude, delay, periods, first_period, k_step,
+                                      low=0, high=1023)
+            used = table[codes.max()] - table[codes.min()]
+            amplitude *= min(allowed / used, 1 - 1e-3)
+    raise BenchError(f"no tone within codes {CODE_LOW} to {CODE_HIGH} after {tries} cuts")
 
 
 # MACRO DECKS
@@ -319,7 +341,7 @@ def macro_deck(corner, title, codes, periods, amplitude=0.0, trim_writes=(), con
     folder = corner.folder
     (folder / "macro_cells.spice").write_text(includes(corner, image=image))
     (folder / "macro_sources.spice").write_text(
-        f"* {title}\n.param tone_amplitude={amplitude:.6e}\n"
+        f"* {title}\n.param tone_amplitude={amplitude:.6e} tone_frequency={TONE:.6e}\n"
         + control_sources(corner, periods, codes, trim_writes, trim_mode))
     control = re.sub(r"^quit$", "rusage all\nquit", control, count=1, flags=re.M)
     (folder / "macro_control.spice").write_text(".control\nset num_threads=1\n" + control + ".endc\n")
@@ -578,6 +600,14 @@ def write_params(corner, params, name="model_params.txt"):
 
 # TIA FOR THE MODEL
 
+def loop_tone(text):
+    """The frequency at which the loop deck takes Rf, Cf and the summing node."""
+    found = re.findall(r"^\.csparam tone_frequency=(\S+)$", text, re.M)
+    if len(found) != 1:
+        raise BenchError("the loop deck has no single .csparam tone_frequency line")
+    return spice_value(found[0])
+
+
 LOOP_FIGURES = ("dc_gain_maxload_db", "gbw_dominant_maxload_mhz", "rf_ohm", "cf_pf", "csum_pf")
 
 
@@ -588,6 +618,8 @@ def tia_params(corner):
     the bench's load, as the macro decks load it; Rf, Cf and the node's capacitance are taken at the tone.
     """
     title, body = (ROOT / "benches" / "loop.sp").read_text().split("\n", 1)
+    if loop_tone(body) != TONE:
+        raise BenchError(f"the loop deck takes the node at {loop_tone(body)} Hz, not at the tone's {TONE} Hz")
     log = run_deck(corner, "loop", f"{title}\n" + includes(corner, levels=[]) + body)
     printed = dict(re.findall(r"^(\w+) = (\S+)$", log, re.M))
     missing = [name for name in LOOP_FIGURES if name not in printed]

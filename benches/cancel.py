@@ -15,10 +15,9 @@ def main():
     params.update({key: value for key, value in bench.compression(corner, params).items()
                    if key in ("k_step", "bank_ratio")})
     table = bench.model_table(corner, params)
-    amplitude = bench.tone_amplitude(table)
     periods = WARMUP + bench.WINDOW + 1
-    codes = bench.compensated_codes(table, amplitude, params["d_ns"] * 1e-9, periods,
-                                    first_period=bench.RESET_PERIODS, k_step=params["k_step"])
+    amplitude, codes = bench.full_scale_codes(table, params["d_ns"] * 1e-9, periods,
+                                              first_period=bench.RESET_PERIODS, k_step=params["k_step"])
     start = (bench.RESET_PERIODS + WARMUP) * bench.PERIOD
     total = bench.RESET_PERIODS + periods
     control = (f"save v(outp) v(outn)\n{bench.transient(total * bench.PERIOD)}"

@@ -1,5 +1,7 @@
 Loop gain of the TIA with its feedback network
 .param cload=2p rload=20k  ; external load limit per output
+* The model's benches hold this to their own tone and stop on any other.
+.csparam tone_frequency=781.25k
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -211,7 +213,7 @@ alter @vfo[dc]=$outdc
 alter @vsp[acmag]=0.5
 alter @vsn[acmag]=0.5
 alter @vfo[acmag]=1
-ac lin 1 781.25k 781.25k  ; the specification's tone
+ac lin 1 $&tone_frequency $&tone_frequency
 let node = -(i(vsp)-i(vsn)) - (i(vdp)-i(vdn))
 let net = i(vfs)
 let omega = 2*pi*real(frequency)

@@ -1,6 +1,6 @@
 Hebsplit macro testbench
 * The run folder holds the corner and cells (macro_cells.spice), the reset, park, mode, code and
-* trim sources with the tone's amplitude (macro_sources.spice) and the analysis (macro_control.spice).
+* trim sources with the tone's amplitude and frequency (macro_sources.spice) and the analysis (macro_control.spice).
 .include macro_cells.spice
 .include macro_sources.spice
 
@@ -29,8 +29,8 @@ rclk_mid clk_mid 0 1k
 
 * MIXER
 * Tone current per side, 5 cycles in 128 clock periods, with the mixer's source impedance
-itonep vcm inp sin(0 {tone_amplitude} 781.25k 0 0 0)
-itonen vcm inn sin(0 {-tone_amplitude} 781.25k 0 0 0)
+itonep vcm inp sin(0 {tone_amplitude} {tone_frequency} 0 0 0)
+itonen vcm inn sin(0 {-tone_amplitude} {tone_frequency} 0 0 0)
 rmixp inp vcm 5k
 cmixp inp vcm 0.5p
 rmixn inn vcm 5k

@@ -12,8 +12,7 @@ LSB = 2.8e-15  # differential charge of one LSB
 
 
 def replica_against_tone(table, delay, launch_delay=None, periods=256, k_codes=0.0, k_replica=0.0):
-    amplitude = bench.tone_amplitude(table)
-    codes = bench.compensated_codes(table, amplitude, delay, periods, first_period=0, k_step=k_codes)
+    amplitude, codes = bench.full_scale_codes(table, delay, periods, first_period=0, k_step=k_codes)
     launch = np.array([bench.edge_time(n) for n in range(periods)]) + (delay if launch_delay is None else launch_delay)
     charges = np.diff(np.concatenate(([table[codes[0]]], table[codes])))
     charges = charges * (1 - k_replica * (charges / LSB) ** 2)
@@ -73,9 +72,27 @@ def test_delay_left_out_of_the_codes_costs_depth():
     assert depth < 45
 
 
-def test_codes_outside_the_range_fail():
+def test_a_tone_too_large_fails():
+    table = np.arange(1024) * LSB
+    amplitude = 1.01 * bench.tone_amplitude(table)
+    with pytest.raises(bench.BenchError, match="outside 10 to 1013"):
+        bench.compensated_codes(table, amplitude, 2e-9, 160, first_period=0)
+
+
+def test_full_scale_codes_cut_the_tone_into_the_range():
+    table = np.arange(1024) * LSB
     with pytest.raises(bench.BenchError):
-        bench.code_levels([0, 1024])
+        bench.compensated_codes(table, bench.tone_amplitude(table), 2e-9, 160, first_period=0, k_step=6e-7)
+    amplitude, codes = bench.full_scale_codes(table, 2e-9, 160, first_period=0, k_step=6e-7)
+    assert codes.min() >= 10 and codes.max() <= 1013
+    assert 0.95 < amplitude / bench.tone_amplitude(table) < 1
+
+
+def test_full_scale_codes_leave_a_tone_that_fits():
+    table = np.arange(1024) * LSB
+    amplitude, codes = bench.full_scale_codes(table, 2e-9, 160, first_period=0)
+    assert amplitude == bench.tone_amplitude(table)
+    assert codes.max() - codes.min() > 990
 
 
 def test_tone_bin_of_current_agrees_with_the_measurement():
@@ -197,7 +214,7 @@ def test_the_macro_testbench_runs_on_the_bench_timing():
     assert pulse == pytest.approx([bench.CLOCK_RISE, bench.EDGE, bench.EDGE, bench.PERIOD / 2 - bench.EDGE,
                                        bench.PERIOD])
     tone = [line.split()[5] for line in bench.macro_section("MIXER").splitlines() if line.startswith("itone")]
-    assert [bench.spice_value(value) for value in tone] == pytest.approx([bench.TONE] * 2)
+    assert tone == ["{tone_frequency}"] * 2
     for node, volts in bench.REFERENCES.items():
         assert f"v{node} {node}_src 0 {volts:g}\n" in bench.supplies()
         assert f"r{node} {node}_src {node} 20\n" in bench.supplies()
@@ -213,7 +230,22 @@ def test_the_macro_run_writes_its_sources_beside_the_testbench(tmp_path):
     deck = bench.macro_deck(corner, "sources only", [0, 32, 64], 8, amplitude=1e-6,
                             control="tran 1n 10n\nquit\n")
     assert deck == bench.MACRO_DECK.read_text()
-    assert ".param tone_amplitude=1.000000e-06" in (corner.folder / "macro_sources.spice").read_text()
+    assert ".param tone_amplitude=1.000000e-06 tone_frequency=7.812500e+05\n" in (
+        corner.folder / "macro_sources.spice").read_text()
     assert "vcode5 code5_src" in (corner.folder / "macro_sources.spice").read_text()
     assert "rusage all\nquit" in (corner.folder / "macro_control.spice").read_text()
     assert f".include {corner.header}" in (corner.folder / "macro_cells.spice").read_text()
+
+
+def test_the_loop_deck_takes_the_node_at_the_tone():
+    assert bench.loop_tone((bench.ROOT / "benches" / "loop.sp").read_text()) == bench.TONE
+    assert bench.TONE == 781250.0
+
+
+def test_a_loop_deck_at_another_frequency_is_caught():
+    assert bench.loop_tone(".csparam tone_frequency=1.5625e6\n") != bench.TONE
+    assert bench.loop_tone(".csparam tone_frequency=390.625k\n") == pytest.approx(bench.TONE / 2)
+    with pytest.raises(bench.BenchError):
+        bench.loop_tone("ac lin 1 781.25k 781.25k\n")
+    with pytest.raises(bench.BenchError):
+        bench.loop_tone(".csparam tone_frequency=781.25k\n.csparam tone_frequency=781.25k\n")
