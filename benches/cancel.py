@@ -31,6 +31,16 @@ def main():
     shifted = measure.cancellation_db(reference * bench.tone_bin_of_current(amplitude, start + 2e-9),
                                       bench.output_bin(corner, start + 2e-9))
 
+    # IN-BAND RESIDUAL AND IMAGES
+    # every other bin up to 10 MHz, and the replica's images at the clock rate less and plus the tone
+    time, columns = measure.read_wrdata(corner.folder / "out.txt", ["p", "n"])
+    output = columns["p"] - columns["n"]
+    def level(index):
+        return measure.tone_bin(time, output, start=start, period=bench.PERIOD, periods=bench.WINDOW,
+                                bin_index=index)
+    inband = [level(index) for index in range(1, bench.WINDOW // 2) if index != bench.TONE_BIN]
+    images = [level(bench.WINDOW - bench.TONE_BIN), level(bench.WINDOW + bench.TONE_BIN)]
+
     # the datasheet's spectrum reads the window and both tone bins back
     figures = {"window_start_s": start, "window_periods": bench.WINDOW, "tone_bin": bench.TONE_BIN,
                "alone_re": alone.real, "alone_im": alone.imag,
@@ -46,6 +56,10 @@ def main():
     print(f"bank_ratio = {params['bank_ratio']:.5f}")
     print(f"cancel_db = {measure.cancellation_db(alone, together):.3f}")
     print(f"cancel_shifted_db = {shifted:.3f}")
+    print(f"inband_residual_dbc = {measure.level_dbc(alone, inband):.2f}")
+    print(f"inband_worst_dbc = {max(measure.level_dbc(alone, [value]) for value in inband):.2f}")
+    print(f"image_low_dbc = {measure.level_dbc(alone, images[:1]):.2f}")
+    print(f"image_high_dbc = {measure.level_dbc(alone, images[1:]):.2f}")
     bench.print_cpu()
 
 

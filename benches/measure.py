@@ -96,6 +96,16 @@ def tone_bin(time, value, start, period, periods=128, bin_index=5):
     return 2.0 * integral / window
 
 
+def level_dbc(reference, bins):
+    """Power of the given bins together, in dB against the reference bin."""
+    if reference == 0:
+        raise MeasureError("the reference bin is zero")
+    power = float(np.sum(np.abs(np.asarray(bins, dtype=complex)) ** 2))
+    if power == 0:
+        raise MeasureError("the bins hold no power, which no simulation gives")
+    return 10.0 * math.log10(power / abs(reference) ** 2)
+
+
 def cancellation_db(reference, cancelled):
     """Depth of cancellation: the tone bin alone against the tone bin with the replica."""
     if reference == 0:

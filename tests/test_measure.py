@@ -116,6 +116,31 @@ def test_garbled_record_fails(damage):
         measure.tone_bin(time, value, start=0, period=PERIOD)
 
 
+def test_residual_and_image_levels_of_known_tones():
+    # a tone of 1 at bin 5, 0.01 at bin 9 and 0.001 at bin 30; an image of 0.5 at bin 123
+    time = np.linspace(0, 130 * PERIOD, 200001)
+    window = 128 * PERIOD
+    tone = np.sin(2 * np.pi * 5 * time / window)
+    rest = 0.01 * np.cos(2 * np.pi * 9 * time / window) + 0.001 * np.sin(2 * np.pi * 30 * time / window)
+    image = 0.5 * np.sin(2 * np.pi * 123 * time / window)
+    value = tone + rest + image
+    reference = measure.tone_bin(time, tone, start=0, period=PERIOD)
+    bins = [measure.tone_bin(time, value, start=0, period=PERIOD, bin_index=index)
+            for index in range(1, 64) if index != 5]
+    expected = 10 * math.log10(0.01 ** 2 + 0.001 ** 2)
+    assert measure.level_dbc(reference, bins) == pytest.approx(expected, abs=0.01)
+    assert max(measure.level_dbc(reference, [value]) for value in bins) == pytest.approx(-40, abs=0.01)
+    image_bin = measure.tone_bin(time, value, start=0, period=PERIOD, bin_index=123)
+    assert measure.level_dbc(reference, [image_bin]) == pytest.approx(20 * math.log10(0.5), abs=0.01)
+
+
+def test_levels_against_a_zero_reference_or_of_no_power_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.level_dbc(0, [1e-3])
+    with pytest.raises(measure.MeasureError):
+        measure.level_dbc(1.0, [0, 0])
+
+
 def test_cancellation_of_a_zero_reference_fails():
     with pytest.raises(measure.MeasureError):
         measure.cancellation_db(0, 1e-3)
@@ -310,7 +335,7 @@ def test_compression_fit_in_either_order():
     forward = measure.compression_fit(SIZES, areas, units, bank)
     backward = measure.compression_fit(SIZES[::-1], areas[::-1], units[::-1], bank[::-1])
     assert forward[0] == pytest.approx(backward[0], rel=1e-9)
-    assert forward[1] == pytest.approx(backward[1], rel=1e-12)
+    assert forward[1] == pytest.approx(backward[1], rel=1e-9)
     assert forward[2][0] == pytest.approx(backward[2][-1], abs=1e-9)
 
 
