@@ -11,13 +11,56 @@ all: build
 
 build: netlist cosim model build/logic/hebsplit_trim.vvp build/extracted/cdac_array.spice
 
+# PREREQUISITES
+# A missing tool, kit or flow is named before anything runs. Python packages are installed only
+# where the import fails.
+SIM_TOOLS := ngspice xschem iverilog vvp magic netgen signoff
+TEST_TOOLS := $(SIM_TOOLS) yosys openroad klayout
+.PHONY: kit sim-prerequisites test-prerequisites matplotlib
+kit:
+	@[ -f "$(XSCHEMRC)" ] || { echo "missing kit: no sky130A under PDK_ROOT=$(PDK_ROOT) (set PDK_ROOT)" >&2; exit 1; }
+
+define require_tools
+	@missing=""; for tool in $(1); do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
+	[ -z "$$missing" ] || { echo "missing tools:$$missing (README, Running it)" >&2; exit 1; }
+endef
+
+define require_python
+	@for package in $(1); do python3 -c "import $$package" 2>/dev/null || { \
+	echo "installing $$package"; python3 -m pip install --quiet --disable-pip-version-check $$package; } || exit 1; done
+endef
+
+sim-prerequisites: kit
+	$(call require_tools,$(SIM_TOOLS))
+	$(call require_python,numpy)
+
+test-prerequisites: sim-prerequisites
+	$(call require_tools,$(TEST_TOOLS))
+	$(call require_python,pytest)
+	@[ -f "$(FLOW_HOME)/Makefile" ] || { echo "missing flow: FLOW_HOME must name the OpenROAD flow scripts' flow folder" >&2; exit 1; }
+
+matplotlib:
+	$(call require_python,matplotlib)
+
+# signoff keeps a bench's output in its log until the run ends, so the log is followed while it
+# runs: the bench's stage lines (each ngspice run with its CPU time) and its figures
+define follow
+	@rm -rf $(3)
+	@signoff sim signoff/hebsplit.toml $(1) --corner $(2) --out $(3) & run=$$!; \
+	log=$(3)/spec/$(1)/$(2)/command.log; \
+	while kill -0 $$run 2>/dev/null && [ ! -f $$log ]; do sleep 1; done; \
+	if [ -f $$log ]; then tail -n +1 -f --pid=$$run $$log & fi; \
+	wait $$run
+endef
+
 netlist: $(NETLISTS)
 
 # USER TARGETS
-sim: build
-	signoff sim signoff/hebsplit.toml cancel --corner $(CORNER)
+sim: sim-prerequisites build
+	@echo "cancel bench at $(CORNER): block run, compression run, replica transient, tone reference"
+	$(call follow,cancel,$(CORNER),build/sim/cancel_$(CORNER))
 
-trim: build
+trim: sim-prerequisites build
 	python3 benches/trim.py --seed $(SEED) --out trim_seed$(SEED).hex
 
 # The trim's own checks (design notes, Production trim): the array without mismatch, and the same
@@ -26,10 +69,10 @@ trim: build
 .PHONY: trim-nominal trim-skew
 trim-nominal: trim_nominal.hex
 
-trim_nominal.hex: build
+trim_nominal.hex: sim-prerequisites build
 	python3 benches/trim.py --nominal --out $@
 
-trim_skew.hex: build
+trim_skew.hex: sim-prerequisites build
 	rm -rf build/skew && mkdir -p build/skew
 	git ls-files -z | xargs -0 tar -cf - | tar -C build/skew -xf -
 	cd build/skew && patch -p1 < tests/cases/lsb_skew.patch && $(MAKE) build && python3 benches/trim.py --nominal --out ../../$@
@@ -37,19 +80,18 @@ trim_skew.hex: build
 trim-skew: trim_nominal.hex trim_skew.hex
 	python3 benches/trim.py compare trim_nominal.hex trim_skew.hex
 
-settle: build
-	signoff sim signoff/hebsplit.toml settle --corner $(CORNER)
+settle: sim-prerequisites build
+	$(call follow,settle,$(CORNER),build/sim/settle_$(CORNER))
 
 # The model's DNL and INL over 200 mismatch draws at tt, every code, before and after the trim rule,
 # with its plot for the docs (doc/model_inl.png). The block runs take most of its 9 CPU minutes.
 .PHONY: model-inl model-inl-offsets
-model-inl: build
-	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+model-inl: sim-prerequisites matplotlib build
 	python3 benches/model_inl.py --standalone --curves build/model_inl/curves.txt
 	python3 benches/plot_model_inl.py build/model_inl/curves.txt doc/model_inl.png
 
 # Review case R5: the same sweep with LSBN's total offset by -1 to +1%, and with the bridge at +3 and -3 sigma
-model-inl-offsets: build
+model-inl-offsets: sim-prerequisites build
 	python3 benches/model_inl.py --standalone --offsets
 
 # THE DATASHEET'S CURVES
@@ -68,8 +110,7 @@ plots-settle: build
 plots-cancel: build
 	signoff sim signoff/hebsplit.toml cancel --corner tt --out $(PLOTS)/cancel_tt
 
-plots: plots-cancel plots-loop plots-settle model-inl layout
-	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+plots: matplotlib plots-cancel plots-loop plots-settle model-inl layout
 	python3 benches/plots.py $(PLOTS) doc
 
 # The capacitor array: draw it (Magic, with its DRC), then LVS against the xschem netlist and
@@ -84,15 +125,16 @@ build/extracted/cdac_array.spice: build/layout/cdac_array.gds build/netlist/cdac
 layout: build/extracted/cdac_array.spice
 	$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/cdac_array.gds doc/cdac_array_layout.png
 
-# signoff's verdict gates; a pending row is printed, not hidden
-test: build
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+# signoff's verdict gates; a pending row is printed, not hidden. The measurements' own tests run
+# first, since they take a minute and the configurations most of an hour.
+test: test-prerequisites build
 	python3 -m pytest -q tests
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 # top_is_subckt keeps the leaf's own .subckt header, so the netlist also serves hand runs
-build/netlist/%.spice: xschem/%.sch xschem/%.sym
+build/netlist/%.spice: xschem/%.sch xschem/%.sym | kit
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
 

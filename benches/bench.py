@@ -203,6 +203,11 @@ def cosim_copy(corner, path, image=None):
 
 # RUNNING
 
+def stage(text):
+    """A progress line on stderr, which signoff keeps in the bench's log and make follows."""
+    print(f"stage: {text}", file=sys.stderr, flush=True)
+
+
 def run_deck(corner, name, text):
     """Run one ngspice deck in the corner's folder; any error voids the run."""
     deck = corner.folder / f"{name}.sp"
@@ -211,9 +216,12 @@ def run_deck(corner, name, text):
     # the simulator's own count of time points, iterations and load time goes into the log
     text = re.sub(r"^quit$", "rusage all\nquit", text, count=1, flags=re.M)
     deck.write_text(text)
+    stage(f"{name}: ngspice on {deck.name} at {corner.name}")
+    before = cpu_children()
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.folder, stdout=handle,
                                 stderr=subprocess.STDOUT, env=dict(os.environ, ROOT=str(ROOT)))
+    stage(f"{name}: done in {cpu_children() - before:.0f} CPU s, exit {result.returncode}")
     body = log.read_text(errors="replace")
     fatal = [line for line in body.splitlines()
              if re.search(r"\berror\b|timestep too small|singular matrix|no such vector", line, re.I)

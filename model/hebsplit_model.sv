@@ -5,10 +5,10 @@ module hebsplit_model;
   // PARAMETERS
   real q_msb [0:30];   // C, differential, DN to UP
   real q_lsb [0:4];
-  real q_trim [0:5];
+  real q_trim [0:5];   // stepped where the block run steps the trim bits, else q_lsb[0] 2^b / 8
   real d_ns;           // clock edge to charge
   real k_step;         // charge lost by a step of n LSB: k_step n^2, per unit of its charge
-  real bank_ratio;     // LSB side's charge into the TIA against the units', both from held-node runs
+  real bank_ratio;     // LSB side's charge into the TIA against the units', fitted to the macro's output areas
   real a0;             // amplifier DC gain, differential, into its feedback network and load
   real wu;             // amplifier unity-gain frequency, rad/s
   real rf, cf;         // feedback network per side at the tone
