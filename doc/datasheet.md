@@ -127,23 +127,35 @@ uses the trim mode, in which the switch in series with Rf (at its summing-node e
 switch across Cf resets it while CLK is low. Each code step's charge is then held on Cf from the
 rising edge on, and the reference bounce of the step has died out long before the sample.
 
-1. Hold every trim word at 32 (the reset value) and raise TRIM_MODE.
-2. Apply code 31 for two periods, then the codes 31, 32, 63, 64 and so on up to 991, 992, one a
-   clock period. Every step starts from a reset Cf.
-3. Sample the differential output 20 ns after each rising edge, less the output 1 ns before that
-   edge (while Cf is still in reset). Take off the mean of the two null steps at code 31, which
-   carry the reset switch's charge and the offset.
-4. The steps 32 to 63, 64 to 95 and so on are the LSB bank's 31 LSB. Their mean over 31 is the
-   mean LSB. The steps 31 to 32, 63 to 64 and so on are the 31 MSB transitions. Divide each by the
-   mean LSB and subtract 1 to get e_k, the error of transition k in LSB.
-5. Take out the mean of the e_k, and accumulate: word[k] = 32 - round(8 x the sum over i <= k of
+1. Hold every trim word at 32 (the reset value), apply code 31 and raise TRIM_MODE.
+2. Keep code 31 for three periods in trim mode. The first is discarded. The second and third are
+   the null steps, two rising edges at which the code does not change.
+3. Apply the codes 32, 63, 64, 95, 96 and so on up to 991, 992, one a clock period, so the
+   sequence 31, 32, 63, 64 ... 991, 992 makes 61 steps. Every step starts from a reset Cf.
+4. Sample the differential output 20 ns after each rising edge, less the output 1 ns before that
+   edge (while Cf is still in reset). Take off the mean of the two null steps, which carry the
+   reset switch's charge and the offset.
+5. The 30 steps 32 to 63, 64 to 95 ... 960 to 991 are the LSB bank's 31 LSB. Their mean over 31
+   is the mean LSB. The 31 steps 31 to 32, 63 to 64 ... 991 to 992 are the MSB transitions.
+   Divide each by the mean LSB and subtract 1 to get e_k, the error of transition k in LSB.
+6. Take out the mean of the e_k, and accumulate: word[k] = 32 - round(8 x the sum over i <= k of
    (e_i - mean)), saturating at 0 and 63.
-6. Write the 31 words through the trim port.
-7. Recheck by running the same sequence in trim mode with the words applied. The worst |DNL| of
-   the 31 transitions is the figure held to 0.5 LSB.
+7. Write the 31 words through the trim port (TRIM_ADDR k for level k).
+8. Recheck by running steps 1 to 4 again with the words applied. Here the LSB is the mean over
+   the whole sequence, the sum of all 61 steps over the 961 codes from 31 to 992, so each MSB
+   transition reads against the same LSB as in normal operation. The worst |DNL| of the 31
+   transitions is the figure held to 0.5 LSB.
 
-Between the two trim-mode passes the bench runs the sequence once in normal mode and integrates
-each step's output as a cross-check, while the words are written.
+Each transition is sampled once per pass, and no passes are averaged. Cf's reset leaves about
+0.036 LSB rms of kT/C noise in each sample, which a tester can average away by repeating the
+sequence. ngspice's devices are silent in transient, so the bench sees none of it.
+
+The bench (`make trim`, and the trim bench that signoff runs) runs both trim-mode passes and, in
+between, the same sequence once in normal mode, whose output it integrates step by step as a
+cross-check (integral_dnl_lsb). The words do not go through the trim port there. The bench stops
+ngspice after the first pass, computes the words in Python, and a Verilog shell around the same
+controller (benches/trim_loader.sv) reads them from a file and drives the controller's own write
+port with them, one word a period, during the normal-mode pass. The macro's trim pins stay idle.
 
 `make trim SEED=7` runs this procedure on mismatch instance 7 in one ngspice run and writes the
 31 words to trim_seed7.hex, one hexadecimal word a line, level 1 first.
