@@ -118,12 +118,33 @@ proc fill {kind group order} {
 }
 proc rep {n x} { set l {}; for {set i 0} {$i < $n} {incr i} { lappend l $x }; return $l }
 
+# MSB side's thermometer order: {row col} per unit, the row inner (i) or outer (o), in the lower (L)
+# or upper (U) half. Consecutive units alternate between the inner rows and the outer ones beside the
+# ring, whose wiring to the summing nodes differs by about 170 aF a unit: in this order that stays
+# each unit's own error and does not build up over the levels. Each four units are one common-
+# centroid group: inner c and outer 10-c in one half, then their mirrors.
+set thermo {}
+foreach c {4 6 3 7 2 8} {
+    set m [expr {$NCB + 1 - $c}]
+    lappend thermo "iL $c" "oU $m" "iU $m" "oL $c"
+}
+lappend thermo {iL 1} {oU 5} {iU 9} {oL 1} {iL 9} {oL 5} {iU 1}
+if {[llength $thermo] != 31} { error "[llength $thermo] thermometer units" }
+
 foreach s {P N} {
-    # MSB side: the bridge's two units closest to the centre, then the thermometer units in pairs
-    set order [list LSBN_$s LSBN_$s]
-    for {set k 0} {$k < 31} {incr k} { lappend order "MSB_${s}\[$k\]" }
-    lappend order {*}[rep [expr {36 - 33}] short]
-    fill big [list T$s] $order
+    # MSB side: the bridge's two units at the inner rows' centre, the ends left over as dummies
+    set lower {}
+    for {set i 0} {$i < $NR / 2} {incr i} { if {[lindex $rows $i 1] eq "T$s"} { lappend lower $i } }
+    lassign $lower row(oL) row(iL)
+    set row(oU) [expr {$NR - 1 - $row(oL)}] ; set row(iU) [expr {$NR - 1 - $row(iL)}]
+    foreach r {oL iL iU oU} { for {set c 1} {$c <= $NCB} {incr c} { set slot($row($r),$c) short } }
+    set slot($row(iL),5) LSBN_$s ; set slot($row(iU),5) LSBN_$s
+    set k 0
+    foreach u $thermo {
+        lassign $u r c
+        if {$slot($row($r),$c) ne "short"} { error "MSB slot $r $c taken twice" }
+        set slot($row($r),$c) "MSB_${s}\[$k\]" ; incr k
+    }
     # LSB side: each binary bit in whole pairs, then LSB0 with the first dummy, then dummies
     set order {}
     foreach b {1 2 3 4} { lappend order {*}[rep [expr {1 << $b}] "LSB_${s}\[$b\]"] }
