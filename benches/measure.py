@@ -201,9 +201,12 @@ def compression_fit(sizes, areas, unit_charges, bank_charges):
         raise MeasureError("a step's size, area or charge is not a finite value")
     total = units + bank
     columns = np.column_stack((units, bank, -sizes**2 * total))
-    if np.linalg.matrix_rank(columns / np.abs(columns).max(axis=0).clip(min=1e-300)) < 3:
+    # each column scaled to one before the solve: unscaled, the compression column is 1e4 times
+    # the others and the fit lost digits with the order of the steps
+    scale = np.abs(columns).max(axis=0).clip(min=1e-300)
+    if np.linalg.matrix_rank(columns / scale) < 3:
         raise MeasureError("the steps do not separate the units, the LSB side and the compression")
-    gain, gain_bank, gain_k = np.linalg.lstsq(columns, areas, rcond=None)[0]
+    gain, gain_bank, gain_k = np.linalg.lstsq(columns / scale, areas, rcond=None)[0] / scale
     k, b = gain_k / gain, gain_bank / gain
     predicted = gain * (units + b * bank) * (1 - k * sizes**2)
     return float(k), float(b), areas / predicted - 1
