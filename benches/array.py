@@ -1,6 +1,7 @@
 """One MSB unit against 32 LSBs, and the clock-to-charge delay, into a held virtual ground."""
 
 import bench
+import measure
 
 
 def main():
@@ -17,6 +18,12 @@ def main():
     print(f"d_up_ns = {params['d_up_ns']:.4f}")
     print(f"d_down_ns = {params['d_down_ns']:.4f}")
     print(f"ratio_err_pct = {100 * (params['q_msb0'] / (32 * lsb) - 1):.4f}")
+
+    # the units' charges differ here only by their extracted wiring
+    inl = measure.level_inl([params[f"q_msb{unit}"] for unit in range(31)])
+    print(f"wiring_inl_lsb = {measure.worst(inl):.4f}")
+    print(f"wiring_dnl_lsb = {measure.worst(inl[1:] - inl[:-1]):.4f}")
+
     wires = bench.array_wiring(corner.netlist)
     for side in "PN":
         print(f"lsbn_{side.lower()}_wiring_ff = {1e15 * bench.net_wiring(wires, 'LSBN_' + side):.2f}")

@@ -255,6 +255,17 @@ def transition_dnl(steps):
     return steps[0::2] / lsb - 1.0
 
 
+def level_inl(units):
+    """INL at thermometer levels 0 to 31 in LSBs (a unit's mean is 32), end points at zero."""
+    units = np.asarray(units, dtype=float)
+    if units.shape != (31,) or not np.all(np.isfinite(units)):
+        raise MeasureError("expected 31 finite unit sizes")
+    mean = np.mean(units)
+    if mean == 0:
+        raise MeasureError("the units add up to zero")
+    return np.concatenate(([0.0], np.cumsum(units - mean))) * 32 / mean
+
+
 def write_hex(path, words):
     words = [int(word) for word in words]
     if len(words) != 31 or any(not 0 <= word <= 63 for word in words):

@@ -240,6 +240,21 @@ def test_transition_dnl_against_the_mean_lsb():
     assert abs(dnl[0]) < 0.01
 
 
+def test_level_inl_builds_up_over_the_inner_units():
+    inner, outer = 1 + 15e-4, 1 - 16e-4
+    units = np.array([inner] * 16 + [outer] * 15)
+    inl = measure.level_inl(units)
+    assert inl[16] == pytest.approx(16 * 15e-4 * 32)
+    assert [inl[0], inl[31]] == pytest.approx([0.0, 0.0], abs=1e-9)
+    alternating = measure.level_inl(np.where(np.arange(31) % 2 == 0, inner, outer))
+    assert np.max(np.abs(alternating)) == pytest.approx(15e-4 * 32)
+    assert measure.level_inl(-units)[16] == pytest.approx(inl[16])
+    with pytest.raises(measure.MeasureError):
+        measure.level_inl(units[:30])
+    with pytest.raises(measure.MeasureError):
+        measure.level_inl(np.full(31, np.nan))
+
+
 @pytest.mark.parametrize("values, expected", [([0.3, -0.45, 0.1], -0.45), ([-0.1, 0.45, -0.3], 0.45)])
 def test_worst_picks_the_largest_magnitude(values, expected):
     assert measure.worst(values) == expected
