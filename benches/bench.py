@@ -216,7 +216,7 @@ def run_deck(corner, name, text):
     # the simulator's own count of time points, iterations and load time goes into the log
     text = re.sub(r"^quit$", "rusage all\nquit", text, count=1, flags=re.M)
     deck.write_text(text)
-    stage(f"{name}: ngspice on {deck.name} at {corner.name}")
+    stage(f"{name}: ngspice on {deck}")
     before = cpu_children()
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.folder, stdout=handle,
