@@ -405,9 +405,23 @@ tail of the error last leaves the 0.1% band, so a few uV move it by a time step 
   less wiring, so the layout's gradient adds to the reference bounce's ramp, and the words
   accumulate both. The skew changes the ramp's slope to -0.005 LSB a level: the glitch on the
   summing node, and so the charge that the mixer's 5 kOhm takes from it, depends on how the MSB
-  unit's charge and the bank's arrive together. Not tried yet: a thermometer order that
-  alternates inner and outer units, which would keep the wiring's share from accumulating.
-  The trim corrects both in use (msb_dnl stays within 0.13 LSB on the three seeds).
+  unit's charge and the bank's arrive together. The trim corrects both in use (msb_dnl stays
+  within 0.13 LSB on the three seeds).
+- The thermometer filled the MSB slots by their distance from the centre, so levels 1 to 16 took
+  the inner rows, whose units carry about 170 aF more differential wiring than the outer rows'
+  (6122 against 5955 aF), and the wiring alone built an INL bow of 0.317 LSB at level 15. The
+  layout script now takes the units in groups of four common-centroid slots, inner column c,
+  outer column 10 - c in the other half and the mirrors of both, so consecutive levels alternate
+  between inner and outer rows. The bow is 0.061 LSB (array bench, wiring_inl_lsb), the nominal
+  array trims to words 31 and 32 (`make trim-nominal`, 3587 CPU s under load, DNL 0.098 LSB
+  before trim, 0.096 after), and the model's INL before trim over 200 draws fell from 0.461 to
+  0.193 LSB (model_inl at tt, branch runs before the merge). So the slope of -0.009 LSB a level
+  was mostly the thermometer's order, not the reference bounce. The measured units of the block
+  run now include two outer-row units, and its unit spread reads 0.146% against 0.077%.
+- The difference between row types comes from each unit's bottom-plate track height under its
+  row's strap, not from the neighbouring rows: the coupling to the other side's top net is
+  balanced to about 10 aF per unit. Tracks placed by column were tried in a scratch copy of the
+  script and dropped, because the bow in the new order read 0.085 LSB with them.
 - The normal-mode integral of each step, kept as a cross-check, reads 0.1 to 0.3 LSB more DNL
   than the held samples, rising over the levels. It subtracts a level read 1 ns before each
   edge, which in the compression run carried a few uV of clock feedthrough into each window
