@@ -149,6 +149,12 @@ figure says that it is from the extracted array.
   0.060% and 0.045% at tt, ss and ff, and the 128-LSB loss read 0.13%, 0.13% and 0.06%
   (linearity bench, 3 ns edges).
 
+- The test that the compression fit gives the same bank ratio with its steps in either order
+  failed by 1.4e-12 against 1e-12 on a fresh machine (NumPy 2.4.6), before anything else had
+  changed. The fit's compression column is about 1e4 times the others, so the solve lost digits
+  with the row order. measure.compression_fit now scales each column to one before the solve,
+  and the test passes at its old tolerance.
+
 ## Capacitor array layout
 
 All figures in this section are from the extracted array (layout/cdac_array.tcl, then `signoff
