@@ -6,33 +6,34 @@ S {}
 E {}
 T {RESET SWITCHES} 0 -420 0 0 0.4 0.4 {}
 T {BLEED TO VCM} 700 -420 0 0 0.4 0.4 {}
-T {Each bleed is two PMOS at zero gate drive with gate and well on the middle node. The current saturates near
-0.1 nA at ff and 85 C, which holds LSBN against 40 pA of leakage but takes well under 0.01 LSB from one clock period.} 700 -120 0 0 0.25 0.25 {}
+T {Each bleed is two PMOS at zero gate drive with gate and well on the middle node. Near VCM it is about
+40 MOhm at ff and 85 C, so LSBN's 4 pF follows 40 pA of leakage with a time constant of about 160 us.
+It saturates near 1 nA, which takes 2 aC from TOP through the bridge in one clock period.} 700 -120 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=LSBN_P}
 C {iopin.sym} -300 -370 0 0 {name=p2 lab=LSBN_N}
 C {iopin.sym} -300 -340 0 0 {name=p3 lab=VCM}
 C {ipin.sym} -300 -310 0 0 {name=p4 lab=RST}
 C {iopin.sym} -300 -280 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 -250 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MN1 L=0.35 W=2 model=nfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-T {lvt at 0.35 um; 4 pF to VCM in 30 ns at ss} 40 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MN1 L=0.35 W=9 model=nfet_01v8_lvt nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+T {lvt, W = 9 with MP1 at 16: 1.35 kOhm at ss settles a rail on 4 pF to 0.7 mV in one 50 ns park} 40 -240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=LSBN_P}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=RST}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=VCM}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -350 0 0 {name=MP1 L=0.35 W=2 model=pfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-T {as MN1} 40 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -350 0 0 {name=MP1 L=0.35 W=16 model=pfet_01v8_lvt nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+T {W = 16 against MN1's 9 for the same on-resistance} 40 -390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -380 0 1 {name=l5 lab=VCM}
 C {lab_pin.sym} -20 -350 0 0 {name=l6 lab=rst_b}
 C {lab_pin.sym} 20 -320 0 1 {name=l7 lab=LSBN_P}
 C {lab_pin.sym} 20 -350 0 1 {name=l8 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -200 0 0 {name=MN2 L=0.35 W=2 model=nfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -200 0 0 {name=MN2 L=0.35 W=9 model=nfet_01v8_lvt nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 T {as MN1} 340 -240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -230 0 1 {name=l9 lab=LSBN_N}
 C {lab_pin.sym} 280 -200 0 0 {name=l10 lab=RST}
 C {lab_pin.sym} 320 -170 0 1 {name=l11 lab=VCM}
 C {lab_pin.sym} 320 -200 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -350 0 0 {name=MP2 L=0.35 W=2 model=pfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -350 0 0 {name=MP2 L=0.35 W=16 model=pfet_01v8_lvt nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 T {as MN1} 340 -390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -380 0 1 {name=l13 lab=VCM}
 C {lab_pin.sym} 280 -350 0 0 {name=l14 lab=rst_b}
@@ -50,27 +51,50 @@ C {lab_pin.sym} 20 70 0 1 {name=l21 lab=rst_b}
 C {lab_pin.sym} -20 100 0 0 {name=l22 lab=RST}
 C {lab_pin.sym} 20 130 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 100 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -350 0 0 {name=MP4 L=4 W=0.42 model=pfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-T {long L sets the saturated bleed current} 740 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -350 0 0 {name=MP4 L=4 W=0.42 model=pfet_01v8_lvt nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+T {16 in parallel hold 40 pA at 85 C within about 120 us; long L sets the saturated current} 740 -390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 -380 0 1 {name=l25 lab=LSBN_P}
 C {lab_pin.sym} 680 -350 0 0 {name=l26 lab=bleed_p}
 C {lab_pin.sym} 720 -320 0 1 {name=l27 lab=bleed_p}
 C {lab_pin.sym} 720 -350 0 1 {name=l28 lab=bleed_p}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -200 0 0 {name=MP5 L=4 W=0.42 model=pfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -200 0 0 {name=MP5 L=4 W=0.42 model=pfet_01v8_lvt nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 T {as MP4} 740 -240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 -230 0 1 {name=l29 lab=VCM}
 C {lab_pin.sym} 680 -200 0 0 {name=l30 lab=bleed_p}
 C {lab_pin.sym} 720 -170 0 1 {name=l31 lab=bleed_p}
 C {lab_pin.sym} 720 -200 0 1 {name=l32 lab=bleed_p}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -350 0 0 {name=MP6 L=4 W=0.42 model=pfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -350 0 0 {name=MP6 L=4 W=0.42 model=pfet_01v8_lvt nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 T {as MP4} 1040 -390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 -380 0 1 {name=l33 lab=LSBN_N}
 C {lab_pin.sym} 980 -350 0 0 {name=l34 lab=bleed_n}
 C {lab_pin.sym} 1020 -320 0 1 {name=l35 lab=bleed_n}
 C {lab_pin.sym} 1020 -350 0 1 {name=l36 lab=bleed_n}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=MP7 L=4 W=0.42 model=pfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=MP7 L=4 W=0.42 model=pfet_01v8_lvt nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 T {as MP4} 1040 -240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 -230 0 1 {name=l37 lab=VCM}
 C {lab_pin.sym} 980 -200 0 0 {name=l38 lab=bleed_n}
 C {lab_pin.sym} 1020 -170 0 1 {name=l39 lab=bleed_n}
 C {lab_pin.sym} 1020 -200 0 1 {name=l40 lab=bleed_n}
+T {RESET CHARGE DUMMIES} 0 180 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MN4 L=0.35 W=4.5 model=nfet_01v8_lvt nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=l41 lab=LSBN_P}
+C {lab_pin.sym} -20 300 0 0 {name=l42 lab=rst_b}
+C {lab_pin.sym} 20 330 0 1 {name=l43 lab=LSBN_P}
+C {lab_pin.sym} 20 300 0 1 {name=l44 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 450 0 0 {name=MP8 L=0.35 W=9 model=pfet_01v8_lvt nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 20 420 0 1 {name=l45 lab=LSBN_P}
+C {lab_pin.sym} -20 450 0 0 {name=l46 lab=RST}
+C {lab_pin.sym} 20 480 0 1 {name=l47 lab=LSBN_P}
+C {lab_pin.sym} 20 450 0 1 {name=l48 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 300 0 0 {name=MN5 L=0.35 W=4.5 model=nfet_01v8_lvt nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 320 270 0 1 {name=l49 lab=LSBN_N}
+C {lab_pin.sym} 280 300 0 0 {name=l50 lab=rst_b}
+C {lab_pin.sym} 320 330 0 1 {name=l51 lab=LSBN_N}
+C {lab_pin.sym} 320 300 0 1 {name=l52 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 450 0 0 {name=MP9 L=0.35 W=9 model=pfet_01v8_lvt nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 320 420 0 1 {name=l53 lab=LSBN_N}
+C {lab_pin.sym} 280 450 0 0 {name=l54 lab=RST}
+C {lab_pin.sym} 320 480 0 1 {name=l55 lab=LSBN_N}
+C {lab_pin.sym} 320 450 0 1 {name=l56 lab=VDD}
+T {Shorted, on while the reset is open: each takes back the channel charge of its type, so the
+step left on LSBN stays near 0.1 mV from 1.62 to 1.98 V. MP8 at 9 against MP1's 16 is set by simulation.} 0 520 0 0 0.25 0.25 {}
