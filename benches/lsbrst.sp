@@ -69,6 +69,7 @@ let final_n = v(set_n)[length(time)-1]
 let error = max(abs(v(set_p)-final_p), abs(v(set_n)-final_n))
 let settle_ns = 1e9*(vecmax(time*(error gt 0.7e-3)) - edge)
 
+* The first 100 us of hold drift most, before the bleed takes up the leakage and the reset's step.
 tran 10n 102u
 meas tran hold_p_start find v(hold_p) at=2u
 meas tran hold_p_end find v(hold_p) at=102u

@@ -7,8 +7,8 @@ E {}
 T {RESET SWITCHES} 0 -420 0 0 0.4 0.4 {}
 T {BLEED TO VCM} 700 -420 0 0 0.4 0.4 {}
 T {Each bleed is two PMOS at zero gate drive with gate and well on the middle node. Near VCM it is about
-40 MOhm at ff and 85 C, so LSBN's 4 pF follows 40 pA of leakage with a time constant of about 160 us.
-It saturates near 1 nA, which takes 2 aC from TOP through the bridge in one clock period.} 700 -120 0 0 0.25 0.25 {}
+25 MOhm at ff and 85 C, so 40 pA of leakage holds LSBN 1 mV off VCM. At 0.2 V off it carries about 3 nA,
+which moves 5 aC (0.004 LSB) onto TOP through the bridge in one clock period.} 700 -120 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=LSBN_P}
 C {iopin.sym} -300 -370 0 0 {name=p2 lab=LSBN_N}
 C {iopin.sym} -300 -340 0 0 {name=p3 lab=VCM}
@@ -22,7 +22,7 @@ C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=RST}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=VCM}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -350 0 0 {name=MP1 L=0.35 W=16 model=pfet_01v8_lvt nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-T {W = 16 against MN1's 9 for the same on-resistance} 40 -390 0 0 0.2 0.2 {}
+T {W = 16 against MN1's 9, so the two channel charges cancel on LSBN at 1.98 V} 40 -390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -380 0 1 {name=l5 lab=VCM}
 C {lab_pin.sym} -20 -350 0 0 {name=l6 lab=rst_b}
 C {lab_pin.sym} 20 -320 0 1 {name=l7 lab=LSBN_P}
@@ -52,7 +52,7 @@ C {lab_pin.sym} -20 100 0 0 {name=l22 lab=RST}
 C {lab_pin.sym} 20 130 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 100 0 1 {name=l24 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -350 0 0 {name=MP4 L=4 W=0.42 model=pfet_01v8_lvt nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-T {16 in parallel hold 40 pA at 85 C within about 120 us; long L sets the saturated current} 740 -390 0 0 0.2 0.2 {}
+T {16 in parallel take up 40 pA at 85 C within about 100 us; long L sets the saturated current} 740 -390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 -380 0 1 {name=l25 lab=LSBN_P}
 C {lab_pin.sym} 680 -350 0 0 {name=l26 lab=bleed_p}
 C {lab_pin.sym} 720 -320 0 1 {name=l27 lab=bleed_p}
@@ -75,26 +75,3 @@ C {lab_pin.sym} 1020 -230 0 1 {name=l37 lab=VCM}
 C {lab_pin.sym} 980 -200 0 0 {name=l38 lab=bleed_n}
 C {lab_pin.sym} 1020 -170 0 1 {name=l39 lab=bleed_n}
 C {lab_pin.sym} 1020 -200 0 1 {name=l40 lab=bleed_n}
-T {RESET CHARGE DUMMIES} 0 180 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MN4 L=0.35 W=4.5 model=nfet_01v8_lvt nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l41 lab=LSBN_P}
-C {lab_pin.sym} -20 300 0 0 {name=l42 lab=rst_b}
-C {lab_pin.sym} 20 330 0 1 {name=l43 lab=LSBN_P}
-C {lab_pin.sym} 20 300 0 1 {name=l44 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 450 0 0 {name=MP8 L=0.35 W=9 model=pfet_01v8_lvt nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 20 420 0 1 {name=l45 lab=LSBN_P}
-C {lab_pin.sym} -20 450 0 0 {name=l46 lab=RST}
-C {lab_pin.sym} 20 480 0 1 {name=l47 lab=LSBN_P}
-C {lab_pin.sym} 20 450 0 1 {name=l48 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 300 0 0 {name=MN5 L=0.35 W=4.5 model=nfet_01v8_lvt nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 320 270 0 1 {name=l49 lab=LSBN_N}
-C {lab_pin.sym} 280 300 0 0 {name=l50 lab=rst_b}
-C {lab_pin.sym} 320 330 0 1 {name=l51 lab=LSBN_N}
-C {lab_pin.sym} 320 300 0 1 {name=l52 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 450 0 0 {name=MP9 L=0.35 W=9 model=pfet_01v8_lvt nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 320 420 0 1 {name=l53 lab=LSBN_N}
-C {lab_pin.sym} 280 450 0 0 {name=l54 lab=RST}
-C {lab_pin.sym} 320 480 0 1 {name=l55 lab=LSBN_N}
-C {lab_pin.sym} 320 450 0 1 {name=l56 lab=VDD}
-T {Shorted, on while the reset is open: each takes back the channel charge of its type, so the
-step left on LSBN stays near 0.1 mV from 1.62 to 1.98 V. MP8 at 9 against MP1's 16 is set by simulation.} 0 520 0 0 0.25 0.25 {}
