@@ -120,6 +120,51 @@ figure says that it is from the extracted array.
 - The 84 plate lines had no wire estimate. Each refsw3 input now carries 10 fF, so a line that
   drives a P-side and an N-side cell carries 20 fF, about 200 um of routing.
 
+## LSBN reset
+
+Figures in this section are from the lsbrst bench (`signoff sim signoff/hebsplit.toml lsbrst`, and
+signoff/crossings.toml for the crossed corners), on the schematic with the extracted array as LSBN's
+load.
+
+- At ss, -40 C the bench's operating point failed on the fA-level bleed and LSBN nodes, and ngspice
+  fell back to gmin stepping, source stepping and then a transient operating point. The bench printed
+  figures anyway (LSBN 583 mV off VCM, 129 mV per 100 us) and had no row. LSBN is now settled by a
+  transient from an operating point taken with the reset closed, and `optran` turns every fallback
+  off, so an operating point that does not converge ends the run with an error (seen on the first cut
+  of the new deck at ss).
+- The reset of W = 2 lvt transmission gates was 9 kOhm at ss and took 301 ns at ss and 77 ns at tt
+  to bring LSBN from a rail to within 0.7 mV (1/16 LSB on LSBN), against the shortest park of one
+  period (PARK high at one rising edge). At W = 9 (NMOS) and 16 (PMOS) it is 1.35 kOhm and takes
+  40.0 ns at ss. The two rows lsbn_reset_settle (50 ns) and lsbn_drift (1 mV per 100 us) hold at
+  every locked corner.
+- At ff the array's LSBN is about 3.85 pF, so the 40 pA leakage budget alone drifts it by 1.04 mV
+  per 100 us. Gates widened to 14/14 read 1.13 mV, because they leave a 1.9 mV channel-charge step
+  that the bleed pulls back inside the window. A 16:9 PMOS to NMOS ratio brings the step to 0.03 mV
+  at 1.98 V, and 16 bleed devices in parallel take up the leakage with a time constant of about
+  100 us: 0.664 mV at ff.
+- Half-size charge dummies, shorted, made the step independent of the supply, but their gate
+  capacitance on LSBN moved the MSB/LSB ratio from 0.03% to 1.34% and they leaked 11 pA at tt. They
+  were removed. The wider gates and the bleed add about 8 fF to LSBN, which moves the macro's ratio
+  from 0.03% to 0.23% at tt (array bench) and model_inl's DNL from 0.157 to 0.202 LSB. The dummy has
+  not been resized for it.
+- Open: at the crossed corners at 1.62 V, 85 C the drift reads 1.668 mV (fast passives) and
+  1.201 mV (slow passives). Only the NMOS channel charge grows with VDD (about -4 mV/V on LSBN), and
+  every term that does not is positive, so a gate ratio nulls the step at one supply only. Three
+  attempts, the first two in a scratch deck with ideal gate ramps at ff, 85 C:
+  - both gates ramped together: 1.25 / -0.10 mV at 1.62 / 1.98 V with a 0.2 ns ramp and
+    0.18 / -0.78 mV with 80 ns, because the gate that opens last keeps its own charge, and which
+    one that is changes with VDD;
+  - the NMOS opened first and the PMOS ramped over 80 ns: 1.07 / 1.13 mV, flat in VDD but with
+    1.1 mV left, which would take a ramp of several hundred ns to remove;
+  - a late gate of one eighth the size, opened 70 to 80 ns after the main one through a weak
+    L = 14 nfet and two inverters, took the main step back to VCM and met every lsbrst row at all
+    six corners (0.756 mV at the worst), but model_dnl read 7.04 LSB at tt. The plates leave park
+    on the same edge as LSB_RST, so the late gate dragged LSBN's park-exit step into the first
+    unit's charge one period later, and the trim bits, measured on top of it, came out 1.06 fC off.
+    It was reverted. Releasing LSB_RST two periods before the plates leave park would let such a
+    gate open while every plate is still on VCM, which is a change of the logic's park exit and
+    is not made.
+
 ## Charge linearity
 
 - The review of the first cut traced most of the cancellation's gain shortfall to the TIA's
