@@ -23,7 +23,8 @@ TONE = TONE_BIN / (WINDOW * PERIOD)
 REFERENCES = {"vrefp": 1.25, "vcm": 0.9, "vrefn": 0.55}
 MACRO_DECK = ROOT / "benches" / "macro.sp"
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-PROJECT_LEVELS = ["spice/logic.spice", "spice/cdac.spice", "spice/tia.spice", "spice/hebsplit.spice"]
+PROJECT_LEVELS = ["spice/plate_drivers.spice", "spice/logic.spice", "spice/cdac.spice", "spice/tia.spice",
+                  "spice/hebsplit.spice"]
 
 
 class BenchError(RuntimeError):
@@ -475,6 +476,11 @@ def characterise(corner, trim=False):
     params["d_ns"] = float(np.mean(centroids[up_index + down_index]) * 1e9)
     params["d_up_ns"] = float(np.mean(centroids[up_index]) * 1e9)
     params["d_down_ns"] = float(np.mean(centroids[down_index]) * 1e9)
+    # each group's own: the units stepped one by one, and each LSB bit, whose charge reaches the
+    # held node through the bridge
+    params["d_unit_spread_ns"] = float(np.ptp(centroids[up_index + down_index]) * 1e9)
+    for bit in range(5):
+        params[f"d_lsb{bit}_ns"] = float(centroids[steps[f"q_lsb{bit}"][0]] * 1e9)
     params["unit_spread"] = float((max(up + down) - min(up + down)) / np.mean(up + down))
     # the first unit steps up one period after the park is left, so it shows an unsettled exit
     params["first_unit_err"] = float(up[0] / np.mean(up[1:] + down) - 1)

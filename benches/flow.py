@@ -42,7 +42,8 @@ def run_flow():
 
 
 def corner_delays():
-    """Every output's clock-to-output at the macro's corners (flow/launch.tcl), as a launch table."""
+    """Every output's clock-to-output at the macro's corners (flow/launch.tcl), as a launch table,
+    and each plate line's driver input and wires, as a drivers' table."""
     out = WORK / "launch_corners.txt"
     out.unlink(missing_ok=True)
     env = dict(os.environ, RESULTS_DIR=str(RESULTS), LAUNCH_FILE=str(out))
@@ -53,22 +54,35 @@ def corner_delays():
     if result.returncode != 0 or not out.is_file():
         raise FlowError("flow/launch.tcl failed (build/flow/launch_corners.log)")
     table = {name: {} for name in launch_delays.VIEWS}
+    inputs = {name: {} for name in launch_delays.VIEWS}
+    wires = {}
     for number, line in enumerate(out.read_text().splitlines(), 1):
         fields = line.split()
         try:
-            if len(fields) != 5 or fields[0] != "launch" or fields[1] not in table or fields[3] not in EDGES:
+            kind, count = (fields[0], len(fields)) if fields else (None, 0)
+            values = [float(field) for field in fields[{"launch": 4, "nand": 4, "wire": 2}.get(kind, count):]]
+            if not values or not all(math.isfinite(value) for value in values):
                 raise ValueError
-            delay = float(fields[4])
-            if not math.isfinite(delay):
+            if kind == "launch" and count == 5 and fields[1] in table and fields[3] in EDGES:
+                table[fields[1]].setdefault(fields[2], {})[fields[3]] = values[0]
+            elif kind == "nand" and count == 6 and fields[1] in inputs and fields[3] in EDGES:
+                inputs[fields[1]].setdefault(fields[2], {})[fields[3]] = tuple(values)
+            elif kind == "wire" and count == 4:
+                wires[fields[1]] = tuple(values)
+            else:
                 raise ValueError
         except ValueError:
             raise FlowError(f"unreadable line {number} of build/flow/launch_corners.txt: {line!r}")
-        table[fields[1]].setdefault(fields[2], {})[fields[3]] = delay
     try:
-        return {name: {output: (table[name][output]["rise"], table[name][output]["fall"])
-                       for output in launch_delays.OUTPUTS} for name in launch_delays.VIEWS}
+        delays = {name: {output: (table[name][output]["rise"], table[name][output]["fall"])
+                         for output in launch_delays.OUTPUTS} for name in launch_delays.VIEWS}
+        drivers = {name: {line: inputs[name][line]["rise"][:1] + inputs[name][line]["fall"][:1]
+                          + inputs[name][line]["rise"][1:] + inputs[name][line]["fall"][1:]
+                          for line in PLATES} for name in launch_delays.VIEWS}
+        drivers["wire"] = {line: wires[line] for line in PLATES}
     except KeyError as missing:
         raise FlowError(f"build/flow/launch_corners.txt lacks {missing}")
+    return delays, drivers
 
 
 def read_report(name):
@@ -142,7 +156,7 @@ def launch_spread(launches, corner):
 def main():
     parser = argparse.ArgumentParser(description="The controller through the stock OpenROAD flow.")
     parser.add_argument("--write", action="store_true",
-                        help="rewrite flow/launch_delays.txt instead of checking it")
+                        help="rewrite flow/launch_delays.txt and flow/plate_drivers.txt instead of checking them")
     args = parser.parse_args()
 
     wall = run_flow()
@@ -151,7 +165,7 @@ def main():
     route_drc = route_drc_count(read_report("5_route_drc.rpt"))
     layout_drc = layout_drc_count(read_report("6_drc.lyrdb"))
 
-    corners = corner_delays()
+    corners, drivers = corner_delays()
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     delays = {corner: {port: {edge: launches[(corner, port, edge)] for edge in EDGES}
@@ -176,18 +190,24 @@ def main():
     for name in launch_delays.VIEWS:
         print(f"launch_spread_{name}_ns = {launch_delays.spread(corners, name):.4f}")
 
-    # The committed table is what the transients read, so a run that moves it must fail here.
+    # The committed tables are what the transients read, so a run that moves them must fail here.
     if args.write:
         launch_delays.write_table(corners)
-        print(f"wrote {launch_delays.TABLE.relative_to(ROOT)}")
+        launch_delays.write_drivers(drivers)
+        print(f"wrote {launch_delays.TABLE.relative_to(ROOT)} and {launch_delays.DRIVERS.relative_to(ROOT)}")
         drift = None
     else:
         try:
             committed = launch_delays.read_table()
+            committed_drivers = launch_delays.read_drivers()
         except launch_delays.LaunchError as error:
             raise FlowError(str(error))
         drift, output, name = launch_delays.largest_change(corners, committed)
+        (input_drift, input_line, input_name), (wire_drift, wire_line) = launch_delays.drivers_change(
+            drivers, committed_drivers)
         print(f"launch_drift_ns = {drift:.4f}")
+        print(f"driver_input_drift_ns = {input_drift:.4f}")
+        print(f"driver_wire_drift_ff = {wire_drift:.3f}")
     print(f"flow_wall_s = {wall:.1f}")
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 
@@ -198,6 +218,13 @@ def main():
     if drift is not None and drift > launch_delays.TOLERANCE_NS:
         raise FlowError(f"flow/launch_delays.txt is stale: {output} at {name} moved by {drift:.4f} ns "
                         f"(over {launch_delays.TOLERANCE_NS} ns); run make flow and commit the file")
+    if drift is not None and input_drift > launch_delays.TOLERANCE_NS:
+        raise FlowError(f"flow/plate_drivers.txt is stale: {input_line} at {input_name} moved by "
+                        f"{input_drift:.4f} ns (over {launch_delays.TOLERANCE_NS} ns); run make flow and "
+                        "commit the file")
+    if drift is not None and wire_drift > launch_delays.TOLERANCE_FF:
+        raise FlowError(f"flow/plate_drivers.txt is stale: the wire of {wire_line} moved by {wire_drift:.3f} fF "
+                        f"(over {launch_delays.TOLERANCE_FF} fF); run make flow and commit the file")
 
 
 if __name__ == "__main__":

@@ -49,7 +49,40 @@ foreach corner [dict keys $views] {
         set arrival [expr {$arrival - [get_property [lindex $points 0] arrival]}]
       }
       puts $out [format "launch %s %s %s %.4f" $corner $port $edge $arrival]
+
+      # A plate line's flop reaches the transistors at its NAND's input (flow/plates.tcl): the
+      # arrival there, on the same path and so on the same edge, and the slew there at this corner.
+      if {[regexp {^(UP|DN)\[([0-9]+)\]$} $port -> side k]} {
+        set nand_pin [format "plate_nand_%s_%d/A" [string tolower $side] $k]
+        set found 0
+        foreach point $points {
+          if {[get_full_name [get_property $point pin]] eq $nand_pin} {
+            set found 1
+            set nand_arrival [get_property $point arrival]
+          }
+        }
+        if {!$found} {
+          error "the path to $port ($edge) at corner $corner does not pass $nand_pin"
+        }
+        set vertex [lindex [[get_pins $nand_pin] vertices] 0]
+        set slew [$vertex slew_scenes_string $edge [list [sta::find_scene $corner]] max 0 6]
+        puts $out [format "nand %s %s %s %.4f %.4f" $corner $port $edge $nand_arrival $slew]
+      }
     }
+  }
+}
+
+# WIRES OF THE PLATE LINES
+# The routed wire capacitance of each line from its inverter to its pin, and of the net from the
+# NAND to the inverter, in fF, from the SPEF (one extraction for every corner; coupling counted
+# to ground).
+set scene [sta::find_scene [lindex [dict keys $views] 0]]
+foreach port $ports {
+  if {[regexp {^(UP|DN)\[([0-9]+)\]$} $port -> side k]} {
+    set inner [get_nets [format "plate_n_%s_%d" [string tolower $side] $k]]
+    puts $out [format "wire %s %.3f %.3f" $port \
+                 [expr {1e15 * [[get_nets $port] wire_capacitance $scene max]}] \
+                 [expr {1e15 * [$inner wire_capacitance $scene max]}]]
   }
 }
 close $out

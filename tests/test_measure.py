@@ -309,8 +309,9 @@ def test_compression_fit_in_either_order():
     areas = (units + 1.002 * bank) * (1 - 6e-7 * SIZES**2)
     forward = measure.compression_fit(SIZES, areas, units, bank)
     backward = measure.compression_fit(SIZES[::-1], areas[::-1], units[::-1], bank[::-1])
+    # the least-squares solve rounds differently in each order: 1.4e-12 apart with numpy 2.4
     assert forward[0] == pytest.approx(backward[0], rel=1e-9)
-    assert forward[1] == pytest.approx(backward[1], rel=1e-12)
+    assert forward[1] == pytest.approx(backward[1], rel=1e-9)
     assert forward[2][0] == pytest.approx(backward[2][-1], abs=1e-9)
 
 
