@@ -16,9 +16,6 @@ def main():
     print(f"d_ns = {params['d_ns']:.4f}")
     print(f"d_up_ns = {params['d_up_ns']:.4f}")
     print(f"d_down_ns = {params['d_down_ns']:.4f}")
-    print(f"d_unit_spread_ns = {params['d_unit_spread_ns']:.4f}")
-    for bit in range(5):
-        print(f"d_lsb{bit}_ns = {params[f'd_lsb{bit}_ns']:.4f}")
     print(f"ratio_err_pct = {100 * (params['q_msb0'] / (32 * lsb) - 1):.4f}")
     wires = bench.array_wiring(corner.netlist)
     for side in "PN":

@@ -476,11 +476,6 @@ def characterise(corner, trim=False):
     params["d_ns"] = float(np.mean(centroids[up_index + down_index]) * 1e9)
     params["d_up_ns"] = float(np.mean(centroids[up_index]) * 1e9)
     params["d_down_ns"] = float(np.mean(centroids[down_index]) * 1e9)
-    # each group's own: the units stepped one by one, and each LSB bit, whose charge reaches the
-    # held node through the bridge
-    params["d_unit_spread_ns"] = float(np.ptp(centroids[up_index + down_index]) * 1e9)
-    for bit in range(5):
-        params[f"d_lsb{bit}_ns"] = float(centroids[steps[f"q_lsb{bit}"][0]] * 1e9)
     params["unit_spread"] = float((max(up + down) - min(up + down)) / np.mean(up + down))
     # the first unit steps up one period after the park is left, so it shows an unsettled exit
     params["first_unit_err"] = float(up[0] / np.mean(up[1:] + down) - 1)

@@ -19,7 +19,8 @@ thermometer level with a word found by the production trim.
 ```
 
 The blocks, one a file: xschem leaves `ota`, `cmfb`, `refsw3`, `cdac_array`, `lsbrst` and `fbsw`
-(the trim mode's switches around Rf and Cf) in xschem/, hand-written SPICE above them in spice/ (`tia`, `cdac`, `logic`, `hebsplit`), the
+(the trim mode's switches around Rf and Cf) in xschem/, hand-written SPICE above them in spice/ (`tia`, `cdac`, `logic`, `hebsplit`, and
+`plate_drivers`, the routed controller's NAND and inverter of each plate line as transistors), the
 capacitor array's layout script in layout/ (its picture is doc/cdac_array_layout.png, written by
 layout/plot_layout.py through `make layout`), the logic
 in rtl/hebsplit_ctrl.sv, the real-number model in model/hebsplit_model.sv. The whole macro runs in
@@ -108,7 +109,7 @@ line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the p
 | `make model-inl` | the model's DNL and INL over 200 mismatch draws at tt, and doc/model_inl.png; about 9 CPU minutes. `make model-inl-offsets` runs the same with LSBN's total and the bridge offset |
 | `make plots` | the datasheet's curves: the loop bench at tt, ss and ff and the settle and cancel benches at tt into build/plots, then `make model-inl` and `make layout`, and benches/plots.py draws doc/loop_gain.png, doc/settle_step.png and doc/cancel_spectrum.png; about 40 CPU minutes, 25 to 29 of them the cancel run, and 25 to 30 minutes with `make -j2 plots` |
 | `make logic` | the controller's self-checking testbench and reset test in Icarus; seconds |
-| `make flow` | the controller through the stock OpenROAD flow on sky130hd, slow and fast corners, and rewrites flow/launch_delays.txt, the launch delays that the transients read; about 5 minutes |
+| `make flow` | the controller through the stock OpenROAD flow on sky130hd, slow and fast corners, and rewrites flow/launch_delays.txt and flow/plate_drivers.txt, the launch delays, driver inputs and line wires that the transients read; about 5 minutes |
 | `make test` | the CI run: `signoff run` on every configuration in signoff/, pytest, then the pending list; 41 minutes on 8 cores in the run above (2476 s) |
 
 CI runs `bash .ci/run`, which installs what it uses and calls `make test`.

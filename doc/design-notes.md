@@ -288,8 +288,8 @@ extract` or `signoff run signoff/cdac_array.toml`, C only).
 
   | Lines | Load | NAND, inverter |
   |---|---|---|
-  | MSB units, LSB bit 0, trim bits 0 to 3 (S <= 1) | 28 to 32 fF | nand2_8, inv_16 |
-  | LSB bits 1 and 2, trim bits 4 and 5 (S = 2 and 4) | 40 and 56 fF | nand2_8, inv_12 |
+  | MSB units, LSB bits 0 and 1, trim bits 0 to 3 (S <= 1, and S = 2) | 28 to 40 fF | nand2_8, inv_16 |
+  | LSB bit 2, trim bits 4 and 5 (S = 4, 2 and 4) | 40 and 56 fF | nand2_8, inv_12 |
   | LSB bit 3 (S = 8) | 88 fF | nand2_2, inv_12 |
   | LSB bit 4 (S = 16) | 151 fF | nand2_4, inv_16 |
 
@@ -313,6 +313,73 @@ extract` or `signoff run signoff/cdac_array.toml`, C only).
   and 1.02 ns their clock-to-output. The flow bench fails on a spread over 0.1 ns at either flow
   corner, and when a fresh run moves any delay of the committed flow/launch_delays.txt by more
   than 0.01 ns, so `make flow` rewrites that file. Two runs of the same tree gave the same table.
+
+## Plate drivers
+
+- Review finding E1: every plate line was the cosimulated register, one ideal d_buffer holding the
+  whole routed clock-to-output and a bridge with no output impedance and a 100 ps ramp into the
+  refsw3 gates, so d was the timer's number given to both the model and the transistors, with no
+  driver current and no real edge. The routed controller's output cells are now transistors:
+  spice/plate_drivers.spice holds the kit's nand2_2, nand2_4, nand2_8, inv_12 and inv_16 from
+  sky130_fd_sc_hd.spice with each cell's identical parallel fingers merged into one device (m=
+  and mult= the count), six MOSFETs a line. spice/logic.spice keeps in the cosimulation only the
+  routed arrival at each NAND's input (the clock tree and the flop's clock-to-Q with its routed
+  load), bridges into the NAND with the routed slew there as its ramp (20 to 80% over 0.6),
+  then NAND2 (B on VPWR, as the tie cell holds it) and inverter on the macro's supplies, then the
+  line's routed wires as lumped capacitance: 2.1 to 12.4 fF from inverter to pin, 0.3 to 2.0 fF
+  from NAND to inverter (SPEF). LSB_RST, RF_OFF and CF_RST keep the old path. flow/launch.tcl
+  writes the arrivals, slews and wires, and `make flow` writes them into flow/plate_drivers.txt
+  beside flow/launch_delays.txt; the flow bench checks both (drift 0 on a fresh run). The sizes
+  are those of the routed netlist, which tests/test_launch_delays.py reads from flow/plates.tcl:
+  LSB bit 1 has nand2_8 and inv_16 there, not inv_12 as this file's table had it.
+- The transients gain 504 MOSFETs (84 lines of 6), 84 one-bit bridges in place of 84 ports of one
+  vector bridge, and 168 capacitors; the one-device-a-finger cells would have added 5208.
+  benches/logic_drive.sp, which sized kit buffers for loads of the first refsw3 and was in no
+  configuration, is gone; the drivers bench (benches/drivers.py, no row) takes its place.
+- The kit's transistors switch faster than its Liberty views. From the NAND's input to a line at
+  the SDC's load (scratch deck of one line into a capacitor, ramps as routed), the S = 1 line
+  takes 128 and 120 ps at tt (rise, fall) against Liberty's 171 and 155, 243 and 212 at ss
+  against 364 and 331, 90 and 87 at ff against 116 and 102. The kit's netlist has no diffusion
+  areas and no wiring, but the same cells extracted from the kit's layout by Magic are only 10 to
+  40 ps slower (147 and 135 ps at tt, 275 and 240 at ss), so most of the gap lies between the
+  models behind the Liberty views and the ngspice models. The drivers bench, every line stepped
+  both ways into the cdac: all 84 lines cross 50% at their refsw3 inputs
+
+  | Corner | first | last | spread | mean, rise / fall | timer's mean | MSB / LSB / trim spread |
+  |---|---|---|---|---|---|---|
+  | tt | 1.150 ns | 1.185 ns | 0.035 ns | 1.169 / 1.168 ns | 1.210 ns | 0.024 / 0.035 / 0.010 ns |
+  | ss | 2.215 ns | 2.353 ns | 0.138 ns | 2.327 / 2.298 ns | 2.438 ns | 0.067 / 0.123 / 0.052 ns |
+  | ff | 0.794 ns | 0.833 ns | 0.039 ns | 0.804 / 0.809 ns | 0.828 ns | 0.022 / 0.028 / 0.008 ns |
+
+- At ss the lines are not equal within 0.1 ns. LSB bit 3 (nand2_2, inv_12) rises at 2.215 and
+  2.219 ns (UP, DN) and falls at 2.32 ns, LSB bit 4 (nand2_4, inv_16) rises at 2.28 ns, and the
+  other lines lie within 2.29 to 2.35 ns. The small NANDs load their flops lightly, so Q rises
+  80 ps before it falls at ss (1.924 against 2.002 ns at LSB bit 3's NAND, 2.101 against 2.095 ns
+  at a nand2_8), and in Liberty the slow nand2_2 into inv_12 nearly hides it (that line's 0.096
+  ns between rise and fall already sets the timer's 0.098 ns spread at ss). On transistors the
+  NAND and inverter are 145 ps faster there and LSB bit 3's rise leads by 110 ps. Scratch decks
+  of that line into its SDC load give, at ss, 2.249 and 2.338 ns as built and 2.389 and 2.324
+  with nand2_8 and inv_16 (the MSB line 2.343 and 2.305), so equal flop loads would close it on
+  transistors. The timer would then time that line at 2.510 and 2.436 ns at the ss view against
+  2.395 to 2.489 ns for the others, a spread of 0.115 ns (replace_cell on the routed database,
+  its parasitics as routed). Open: flow/plates.tcl's sizes are balanced against Liberty, and
+  Liberty and the ngspice models disagree by more than the budget at ss.
+
+- The array bench (block run without mismatch) before and after, both on this tree's parent and
+  this tree on the same machine (`signoff sim signoff/hebsplit.toml array --corner X`):
+
+  | Corner | d | d_up | d_down | ratio_err | block run CPU |
+  |---|---|---|---|---|---|
+  | tt | 1.648 -> 1.588 ns | 1.578 -> 1.520 ns | 1.718 -> 1.655 ns | 0.030 -> 0.022% | 317 -> 489 s |
+  | ss | 3.182 -> 3.061 ns | 3.116 -> 2.992 ns | 3.247 -> 3.130 ns | 0.018 -> 0.018% | 303 -> 404 s |
+  | ff | 1.167 -> 1.102 ns | 1.134 -> 1.019 ns | 1.200 -> 1.185 ns | 0.131 -> 0.161% | 215 -> 364 s |
+
+  d moves by about the drivers' lead on the timer, except d_up at ff, 115 ps earlier against
+  14 ps for d_down, so the two are 0.166 ns apart there against 0.065 ns before. The lines now
+  reach the refsw3 gates with real edges (35 ps rising and 20 ps falling, 20 to 80%, at tt in a
+  scratch deck) where they had a 100 ps ramp; why that moves only the up steps at ff is not
+  traced. The model takes d from this run, so d_up and d_down stay within 0.07, 0.07 and
+  0.083 ns of the d it uses. At ss d is 3.06 ns against the plan's 3 ns.
 
 ## Runs outside signoff
 
