@@ -381,6 +381,24 @@ extract` or `signoff run signoff/cdac_array.toml`, C only).
   traced. The model takes d from this run, so d_up and d_down stay within 0.07, 0.07 and
   0.083 ns of the d it uses. At ss d is 3.06 ns against the plan's 3 ns.
 
+- Run time: `make trim SEED=7` took 4601 s of CPU with the drivers against 3529 s for this
+  tree's parent, the two running side by side on a machine loaded with other sessions' runs (CI
+  gave 1714 to 1734 s a seed without the drivers). The time points are the same (69219 accepted
+  against 71776); each costs more: the device load 3319 s against 2652 s, the factor 554 s against
+  378 s, expansion and parsing 99 s against 66 s. The drivers add about 30% to every transient
+  that holds the logic, so CI's trim should go to about 2250 s a seed. The words moved by at most
+  one code (0.125 LSB of MSB DNL against 0.122).
+
+- Reruns with the drivers (`signoff sim signoff/hebsplit.toml BENCH --corner X`, this machine,
+  CI's figures at 2fad7cf before): cancel at tt 62.48 dB (63.8; cancel_shifted 62.49), model_match
+  at tt 0.086% and 0.018 deg (0.080% and 0.012 deg), power at tt 3.970 mW (3.94; the drivers'
+  switching current is now in it), settle at ss 42.94 ns (43.1), linearity at tt 0.103% loss and
+  0.029% step_model (0.13 and 0.059), array ratio_err 0.022, 0.018 and 0.161% at tt, ss and ff
+  (0.03, 0.02 and 0.13). Every row holds. CPU on this machine: cancel 2864 s, model_match 2799 s,
+  power 639 s, settle 250 s, linearity 615 s, drivers bench 205, 242 and 195 s at tt, ss and ff.
+  The benches' supplies are ideal sources, so the drivers' current shows in power and not as
+  bounce.
+
 ## Runs outside signoff
 
 - `make trim` started ngspice without the start-up file that signoff gives every SKY130 run,
