@@ -23,7 +23,8 @@ TONE = TONE_BIN / (WINDOW * PERIOD)
 REFERENCES = {"vrefp": 1.25, "vcm": 0.9, "vrefn": 0.55}
 MACRO_DECK = ROOT / "benches" / "macro.sp"
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-PROJECT_LEVELS = ["spice/logic.spice", "spice/cdac.spice", "spice/tia.spice", "spice/hebsplit.spice"]
+PROJECT_LEVELS = ["spice/plate_drivers.spice", "spice/logic.spice", "spice/cdac.spice", "spice/tia.spice",
+                  "spice/hebsplit.spice"]
 
 
 class BenchError(RuntimeError):
