@@ -386,7 +386,7 @@ extract` or `signoff run signoff/cdac_array.toml`, C only).
 - The transients gain 504 MOSFETs (84 lines of 6), 84 one-bit bridges in place of 84 ports of one
   vector bridge, and 168 capacitors; the one-device-a-finger cells would have added 5208.
   benches/logic_drive.sp, which sized kit buffers for loads of the first refsw3 and was in no
-  configuration, is gone; the drivers bench (benches/drivers.py, no row) takes its place.
+  configuration, is gone; the drivers bench (benches/drivers.py, row plate_launch_spread) takes its place.
 - The kit's transistors switch faster than its Liberty views. From the NAND's input to a line at
   the SDC's load (scratch deck of one line into a capacitor, ramps as routed), the S = 1 line
   takes 128 and 120 ps at tt (rise, fall) against Liberty's 171 and 155, 243 and 212 at ss
@@ -430,10 +430,10 @@ extract` or `signoff run signoff/cdac_array.toml`, C only).
   reach the refsw3 gates with real edges (35 ps rising and 20 ps falling, 20 to 80%, at tt in a
   scratch deck) where they had a 100 ps ramp; why that moves only the up steps at ff is not
   traced. The model takes d from this run, so d_up and d_down stay within 0.07, 0.07 and
-  0.083 ns of the d it uses. At ss d is 3.06 ns against the plan's 3 ns.
+  0.083 ns of the d it uses. At ss d is 3.06 ns, which the model carries like any other d.
 
 - Run time: `make trim SEED=7` took 4601 s of CPU with the drivers against 3529 s for this
-  tree's parent, the two running side by side on a machine loaded with other sessions' runs (CI
+  tree's parent, the two running side by side on a loaded machine (CI
   gave 1714 to 1734 s a seed without the drivers). The time points are the same (69219 accepted
   against 71776); each costs more: the device load 3319 s against 2652 s, the factor 554 s against
   378 s, expansion and parsing 99 s against 66 s. The drivers add about 30% to every transient
