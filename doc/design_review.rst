@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 A second reading of the plan and the specification added cases S1 to S4. A review of the first
-cut by short runs added C1 to C6, and a review of the plan changed after it added D1 to D4. Each
+cut by short runs added C1 to C6, a review of the plan changed after it added D1 to D4, and a
+review of the finished macro added E1 to E12 and, with the plan's on-chip trim search, F1. Each
 finding is kept here with the fix as built and the test or run that covers it. Figures come from
 transistors at tt unless stated, with the capacitor array extracted from its layout and the other
 blocks on the schematic, from the runs named in the README's table of results.
@@ -220,3 +221,102 @@ blocks on the schematic, from the runs named in the README's table of results.
        at tt under CI's load cancel takes 20, model_match 19 and trim 29 CPU minutes a seed;
        CI took 41 minutes (README). Open against the 30-minute aim.
      - CPU time of each bench printed as cpu_s; CI's wall time in the closing note.
+   * - E1
+     - Every plate line was an ideal delay into a bridge of zero output impedance, so d was the
+       timer's number given to both sides of model_match, with no driver current or real edge.
+     - serious
+     - Each UP and DN line leaves the cosimulated register at the routed arrival at its NAND's
+       input, then the routed NAND2 and inverter as kit transistors with their fingers merged
+       (spice/plate_drivers.spice, 504 MOSFETs), and the line's routed wires. The timer's
+       inputs, slews and wires are a generated table (flow/plate_drivers.txt). The drivers add
+       about 30% to every transient that holds the logic (trim 4601 against 3529 CPU s side by
+       side). benches/logic_drive.sp is gone.
+     - drivers bench at every corner (row plate_launch_spread, 0.1 ns: 0.035, 0.138 and
+       0.039 ns at tt, ss and ff, unmet at ss and listed); array bench's d at every corner;
+       model_match, cancel and power in the CI run (README).
+   * - E2
+     - msb_dnl is read by the trim-mode readout that set the words, which disagrees with the
+       normal-mode integral by up to 2 codes.
+     - serious
+     - Not built yet. The trim bench prints the normal-mode cross-check beside the row
+       (integral_dnl_lsb).
+     - Listed in signoff/pending.
+   * - E3
+     - lsbrst's operating point failed at ss and its bench had no row.
+     - serious
+     - LSBN settled by a transient from an operating point with every fallback turned off, so a
+       failed operating point stops the run. Reset gates widened to 9 and 16 um and the bleed to
+       16 devices. Rows of the project's own: drift at most 1 mV per 100 us and the reset within
+       50 ns (one park) from a rail to 1/16 LSB on LSBN.
+     - lsbrst bench at tt, ss and ff (lsbn_drift, lsbn_reset_settle) and at the three crossed
+       corners, where the drift misses at 1.62 V, 85 C (1.668 and 1.201 mV, listed, three
+       attempts in the design notes).
+   * - E4
+     - Levels 1 to 16 took the inner MSB rows, whose units carry 167 aF more wiring, and the
+       wiring built an INL bow of 0.33 LSB.
+     - serious
+     - The layout script takes the thermometer units in groups of four common-centroid slots
+       that alternate between inner and outer rows. The wiring's INL is 0.061 LSB (0.317
+       before) and the ratio of the array alone did not move.
+     - array bench (wiring_inl_lsb, wiring_dnl_lsb); `make trim-nominal` gives words 31 and 32
+       (before the plate drivers); model_inl's INL before trim in the CI run (README).
+   * - E5
+     - Compression and d are fitted on steps of up to 128 LSB, while the tone's codes step by
+       up to four times more at higher tones.
+     - serious
+     - Not built yet.
+     - Listed in signoff/pending.
+   * - E6
+     - The tone's codes reached 9 and 1017, outside the 10 to 1013 that tone_amplitude allows,
+       and the code search clipped silently at the table's ends.
+     - minor
+     - compensated_codes fails outside 10 to 1013, and the cancel bench cuts the tone by the
+       overshoot until its codes fit (bench.full_scale_codes, at most eight cuts).
+     - tests/test_bench.py: a tone 1% too large fails, a compressing table is cut into the
+       range; cancel bench prints code_min and code_max.
+   * - E7
+     - The tone frequency stood in three places that nothing tied.
+     - minor
+     - bench.TONE writes the tone's frequency into the macro testbench's sources, and the loop
+       deck's .csparam must equal it or the model's benches stop.
+     - tests/test_bench.py (the loop deck's frequency, a deck at another frequency, a missing or
+       doubled line).
+   * - E8
+     - The other bins up to 10 MHz and the images at 20 MHz +- f were not stated.
+     - minor
+     - The cancel bench prints inband_residual_dbc (bins 1 to 63 but the tone, against the tone
+       alone), inband_worst_dbc and the two images.
+     - cancel bench at every corner; tests/test_measure.py (known tones and an image).
+   * - E9
+     - The datasheet's cancellation row had no conditions, and its trim procedure miscounted the
+       bank's steps and left open the null steps, the recheck's LSB and the words' route.
+     - minor
+     - Datasheet rewritten to the bench as it runs.
+     - Reading.
+   * - E10
+     - Long make targets were silent, matplotlib was installed on every run, a missing pytest
+       showed after the whole sign-off, and a missing kit failed inside xschem.
+     - minor
+     - Every ngspice run prints a stage line with its CPU time, which `make sim` and `make
+       settle` follow from signoff's log; tools, the kit and FLOW_HOME are checked first;
+       Python packages are installed only where the import fails; `make test` runs pytest first.
+     - `make settle CORNER=tt` and `make sim-prerequisites` with PATH and PDK_ROOT cut, tried by
+       hand (README).
+   * - E11
+     - cmfb, fbsw and lsbrst carry no wire loads, and the summing-node and reference routes
+       belong to no level.
+     - minor
+     - Not built yet.
+     - Listed in signoff/pending.
+   * - E12
+     - The model's comments on bank_ratio and q_trim and the crossed-cm reason did not follow
+       the runs.
+     - minor
+     - Comments and the pending reason corrected.
+     - Reading.
+   * - F1
+     - The routed output cells with one device a finger would add 5216 MOSFETs and push CI near
+       its limit.
+     - serious
+     - Fingers merged (m= and mult=), six devices a line, 504 in all.
+     - CPU time of trim and cancel with the drivers in the closing note and the README.
