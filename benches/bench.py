@@ -557,12 +557,13 @@ def charge_parts(params, codes, word=32):
     return np.array(parts)
 
 
-def compression(corner, params):
+def compression(corner, params, centroids=False):
     """Steps through the whole macro: each one's output area against its held-node charge.
 
     Returns k_step, k_step4 and bank_ratio as fitted, each step's size, its gain with the LSB
     side's ratio taken out, what the fit leaves of its area (and what the square alone leaves),
-    each step's peak output excursion per side, and its charge centroid into a held node.
+    and each step's peak output excursion per side. With `centroids`, the same codes are also
+    run into a held node for each step's charge centroid against its edge.
     """
     codes, steps = compression_plan()
     periods = RESET_PERIODS + len(codes) + 1
@@ -591,16 +592,20 @@ def compression(corner, params):
     levels = {side: (float(columns[side][time > edges[0]].min()), float(columns[side][time > edges[0]].max()))
               for side in ("p", "n")}
 
+    found = {"k_step": k_step, "k_step4": k_step4, "bank_ratio": bank_ratio, "sizes": sizes, "gains": gains,
+             "residual": residual, "residual_square": square,
+             "step_sizes": np.array([abs(codes[index] - codes[index - 1]) for index in steps]),
+             "peak_p": swing["p"], "peak_n": swing["n"], "levels": levels}
+    if not centroids:
+        return found
+
     # CENTROIDS INTO A HELD NODE
     control = (f"save i(vholdp) i(vholdn)\n{transient(periods * PERIOD)}"
                "wrdata held_steps.txt i(vholdp) i(vholdn)\nquit\n")
     run_deck(corner, "held_steps", held_deck(corner, "step delays", codes, periods, control))
     time, columns = measure.read_wrdata(corner.folder / "held_steps.txt", ["p", "n"])
-    _, centroids = measure.step_charges(time, columns["p"] - columns["n"], edges, window)
-    every_size = np.array([abs(codes[index] - codes[index - 1]) for index in steps])
-    return {"k_step": k_step, "k_step4": k_step4, "bank_ratio": bank_ratio, "sizes": sizes, "gains": gains,
-            "residual": residual, "residual_square": square, "step_sizes": every_size,
-            "peak_p": swing["p"], "peak_n": swing["n"], "levels": levels, "centroids": centroids}
+    _, found["centroids"] = measure.step_charges(time, columns["p"] - columns["n"], edges, window)
+    return found
 
 
 def transient(stop):

@@ -8,7 +8,7 @@ import bench
 def main():
     corner = bench.Corner()
     params = bench.characterise(corner)
-    found = bench.compression(corner, params)
+    found = bench.compression(corner, params, centroids=True)
     sizes, gains = found["sizes"], found["gains"]
 
     # the LSB side's ratio is taken out of every gain, so a 16-LSB step of the bank compares

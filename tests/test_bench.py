@@ -263,3 +263,17 @@ def test_a_loop_deck_at_another_frequency_is_caught():
         bench.loop_tone("ac lin 1 781.25k 781.25k\n")
     with pytest.raises(bench.BenchError):
         bench.loop_tone(".csparam tone_frequency=781.25k\n.csparam tone_frequency=781.25k\n")
+
+
+def test_the_compression_plan_pairs_every_size_up_and_down_within_the_codes():
+    codes, steps = bench.compression_plan()
+    assert min(codes) >= bench.CODE_LOW and max(codes) <= bench.CODE_HIGH
+    moves = [codes[index] - codes[index - 1] for index in steps]
+    away, back = moves[0::2], moves[1::2]
+    assert away == [-move for move in back]
+    assert sorted(abs(move) for move in away) == sorted(list(bench.COMPRESSION_SIZES) * 2)
+    assert sorted(move > 0 for move in away) == [False] * 6 + [True] * 6
+    # every measured code is held, and so is the one before it
+    for index in steps:
+        assert codes[index:index + bench.COMPRESSION_HOLD] == [codes[index]] * bench.COMPRESSION_HOLD
+        assert codes[index - bench.COMPRESSION_HOLD:index] == [codes[index - 1]] * bench.COMPRESSION_HOLD
