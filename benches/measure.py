@@ -217,7 +217,9 @@ def compression_fit(sizes, areas, unit_charges, bank_charges, powers=(2, 4)):
     into a held node. b is the LSB side's charge as the TIA receives it against the units', and
     k2, k4 the first stage's compression. `powers` names the terms fitted, (2, 4) or (2,) for the
     square alone, whose k4 is then zero. The area is linear in G, G b and G k (the products b k are
-    dropped). Returns (k2, k4, b, residual), the residual being each area against the fit, relative.
+    dropped). Each step is weighted by the inverse of its charge, so the fit minimises the relative
+    errors by which the model is judged, not the errors of the largest steps. Returns (k2, k4, b, residual), the residual being each area
+    against the fit, relative.
     """
     sizes, areas, units, bank = (np.asarray(values, dtype=float) for values in (sizes, areas, unit_charges, bank_charges))
     if tuple(powers) not in ((2,), (2, 4)):
@@ -229,13 +231,16 @@ def compression_fit(sizes, areas, unit_charges, bank_charges, powers=(2, 4)):
     if np.unique(sizes).size < len(powers) + 1:
         raise MeasureError(f"the compression needs {len(powers) + 1} step sizes or more")
     total = units + bank
-    columns = np.column_stack([units, bank] + [-sizes**power * total for power in powers])
+    if np.any(total == 0):
+        raise MeasureError("a step carries no charge")
+    weight = 1 / np.abs(total)
+    columns = np.column_stack([units, bank] + [-sizes**power * total for power in powers]) * weight[:, None]
     # each column scaled to one before the solve: unscaled, the compression columns are 1e4 to
     # 1e10 times the others and the fit lost digits with the order of the steps
     scale = np.abs(columns).max(axis=0).clip(min=1e-300)
     if np.linalg.matrix_rank(columns / scale) < columns.shape[1]:
         raise MeasureError("the steps do not separate the units, the LSB side and the compression")
-    solved = np.linalg.lstsq(columns / scale, areas, rcond=None)[0] / scale
+    solved = np.linalg.lstsq(columns / scale, areas * weight, rcond=None)[0] / scale
     gain, b = solved[0], solved[1] / solved[0]
     k2 = solved[2] / gain
     k4 = solved[3] / gain if len(powers) == 2 else 0.0

@@ -376,6 +376,16 @@ def test_compression_fit_in_either_order(powers):
     assert forward[3][0] == pytest.approx(backward[3][-1], abs=1e-9)
 
 
+def test_compression_fit_weighs_every_step_by_its_own_charge():
+    # a 0.05% error on the 16-LSB pairs alone: an unweighted fit would leave it there, and a
+    # weighted one spreads it so that no step is left with more
+    areas, units, bank = plan_areas(3e-8, 2e-14, 1.0, gain=1.0)
+    areas[SIZES == 16] *= 1.0005
+    *_, residual = measure.compression_fit(SIZES, areas, units, bank)
+    assert np.max(np.abs(residual)) < 4e-4
+    assert np.max(np.abs(residual[SIZES == 16])) < 4e-4
+
+
 def test_compression_fit_leaves_what_the_terms_do_not_explain():
     areas, units, bank = plan_areas(0.0, 0.0, 1.0, gain=1.0)
     areas[4] *= 1.01  # one 256-LSB step off both terms
@@ -397,6 +407,8 @@ def test_compression_fit_refuses_bad_input():
         measure.compression_fit(SIZES, areas[:-1], units, bank)                 # one area short
     with pytest.raises(measure.MeasureError):
         measure.compression_fit(SIZES, areas, units, bank, powers=(2, 3))       # no such form
+    with pytest.raises(measure.MeasureError):
+        measure.compression_fit(SIZES, areas, units, -units)                  # a step of no charge
     narrow = np.where(SIZES > 32, 32, SIZES)
     with pytest.raises(measure.MeasureError):
         measure.compression_fit(narrow, areas, units, bank)                     # two sizes, three terms
