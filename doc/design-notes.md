@@ -199,6 +199,27 @@ load.
   changed. The fit's compression column is about 1e4 times the others, so the solve lost digits
   with the row order. measure.compression_fit now scales each column to one before the solve,
   and the test passes at its old tolerance.
+- The codes of a full-scale tone at higher tone frequencies step by up to 512 LSB, while k was
+  fitted on 16 to 128 LSB. Read at 512 LSB that fit missed the step by -0.26% at tt and -2.03%
+  at ss: the loss grows faster than n^2 past 128 LSB (2.1, 4.7 and 1.0% at 512 LSB at tt, ss and
+  ff), and n^2 alone fitted over 16 to 512 LSB still leaves 0.33% at ss. The compression run now
+  steps 16 to 256 LSB up and down from 512 and 512 LSB between 256 and 768, each paired with its
+  return, and the fit is G (q_units + b q_bank)(1 - k2 n^2 - k4 n^4). The model and the cancel
+  codes carry both terms. step_model over 16 to 512 LSB read 0.031, 0.012 and 0.060% at tt, ss
+  and ff (linearity runs at the three corners, refitted with the final weighting on their own
+  waveforms; the CI run is in the README).
+- An unweighted fit left 0.085% on the 16-LSB pairs at ff, because it minimises absolute area
+  and the 512-LSB steps dominate it. Each step is now weighted by the inverse of its charge.
+- With the fourth-power term the code search could take a far code where the polynomial bends
+  back (tests/test_bench.py with k4 = 3e-11 found no tone after eight cuts). The search now only
+  considers steps within the fitted 512 LSB.
+- The step's delay does not follow its size: the held-node centroids of 16 to 512 LSB spread by
+  0.030, 0.046 and 0.043 ns at tt, ss and ff (linearity bench, d_spread_ns), so d stays one
+  number. A 512-LSB step swings each output by +387 and -291 mV at tt (0.61 to 1.29 V), and its
+  up and back areas agree within 0.006% at every corner. Whether the 4.7% loss at ss comes from
+  the first stage or the output's headroom is not separated.
+- The first cancel run after the change stopped with "unknown parameter k_step4": the model's
+  image under build/ predated the model's change. `make build` rebuilds it.
 
 ## Capacitor array layout
 
