@@ -112,7 +112,10 @@ launches from one register stage, and the charge reaches the summing node a dela
 
 One LSB is C/32 x 0.7 V, about 1.4 fC per side. The TIA's Rf x Cf is 3 ns at tt, so each code
 step settles well within one clock period. The first stage compresses a large step slightly
-(about 0.1% at 128 LSB), and the model carries that as (1 - k n^2) with k measured at the corner.
+(about 0.1% at 128 LSB and 2% at 512 LSB at tt), and the model carries that as
+(1 - k2 n^2 - k4 n^4) on a step of n LSB, with k2 and k4 measured at the corner over 16 to 512 LSB.
+Every plate line leaves the controller through its own NAND and inverter, so d is one number for
+every plate.
 
 ## Park and reset
 
