@@ -114,8 +114,9 @@ One LSB is C/32 x 0.7 V, about 1.4 fC per side. The TIA's Rf x Cf is 3 ns at tt,
 step settles well within one clock period. The first stage compresses a large step slightly
 (about 0.1% at 128 LSB and 2% at 512 LSB at tt), and the model carries that as
 (1 - k2 n^2 - k4 n^4) on a step of n LSB, with k2 and k4 measured at the corner over 16 to 512 LSB.
-Every plate line leaves the controller through its own NAND and inverter, so d is one number for
-every plate.
+Every plate line leaves the controller through its own NAND and inverter, and the model takes one
+d for every plate. The lines cross 50% within 0.04 ns of each other at tt and ff and within 0.14 ns
+at ss (drivers bench).
 
 ## Park and reset
 
