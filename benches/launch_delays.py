@@ -51,45 +51,54 @@ class LaunchError(RuntimeError):
 
 # TABLE FILE
 
-def read_table(path=TABLE):
-    """{set: {output: (rise, fall)}} from the table file; any fault in it is an error."""
+def _read_rows(path, columns, keys, noun, valid):
+    """{key: values} from a table file under its column line; any fault in it is an error."""
     path = pathlib.Path(path)
     try:
         lines = path.read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise LaunchError(f"cannot read {path}: {error}")
 
-    table = {name: {} for name in VIEWS}
+    rows = {}
     header = None
     for number, line in enumerate(lines, 1):
         fields = line.split()
         if not fields or fields[0].startswith("#"):
             continue
         if header is None:
-            if fields != COLUMNS:
-                raise LaunchError(f"{path}, line {number}: expected the column line {' '.join(COLUMNS)}")
+            if fields != list(columns):
+                raise LaunchError(f"{path}, line {number}: expected the column line {' '.join(columns)}")
             header = number
             continue
         try:
-            if len(fields) != len(COLUMNS) or fields[0] not in OUTPUTS:
+            if len(fields) != len(columns) or fields[0] not in keys:
                 raise ValueError
             values = [float(field) for field in fields[1:]]
-            if not all(math.isfinite(value) and value > 0 for value in values):
+            if not valid(values):
                 raise ValueError
         except ValueError:
             raise LaunchError(f"{path}, line {number} is unreadable: {line!r}")
-        output = fields[0]
-        if output in table["tt"]:
-            raise LaunchError(f"{path}, line {number}: {output} appears twice")
-        for index, name in enumerate(VIEWS):
-            table[name][output] = (values[2 * index], values[2 * index + 1])
+        if fields[0] in rows:
+            raise LaunchError(f"{path}, line {number}: {fields[0]} appears twice")
+        rows[fields[0]] = values
 
     if header is None:
         raise LaunchError(f"{path} has no column line")
-    missing = [output for output in OUTPUTS if output not in table["tt"]]
+    missing = [key for key in keys if key not in rows]
     if missing:
-        raise LaunchError(f"{path} lacks {len(missing)} of its outputs, the first {missing[0]}")
-    return table
+        raise LaunchError(f"{path} lacks {len(missing)} of its {noun}, the first {missing[0]}")
+    return rows
+
+
+def _finite(values, low_bound):
+    return all(math.isfinite(value) and low_bound(value) for value in values)
+
+
+def read_table(path=TABLE):
+    """{set: {output: (rise, fall)}} from the table file; any fault in it is an error."""
+    rows = _read_rows(path, COLUMNS, OUTPUTS, "outputs", lambda values: _finite(values, lambda v: v > 0))
+    return {name: {output: (values[2 * index], values[2 * index + 1]) for output, values in rows.items()}
+            for index, name in enumerate(VIEWS)}
 
 
 def write_table(table, path=TABLE):
@@ -103,45 +112,11 @@ def write_table(table, path=TABLE):
 def read_drivers(path=DRIVERS):
     """{"wire": {line: (wire_ff, inner_ff)}, set: {line: (rise, fall, slew_rise, slew_fall)}} from
     the plate drivers' table; any fault in it is an error."""
-    path = pathlib.Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise LaunchError(f"cannot read {path}: {error}")
-
-    table = {"wire": {}, **{name: {} for name in VIEWS}}
-    header = None
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
-            continue
-        if header is None:
-            if fields != DRIVER_COLUMNS:
-                raise LaunchError(f"{path}, line {number}: expected the column line {' '.join(DRIVER_COLUMNS)}")
-            header = number
-            continue
-        try:
-            if len(fields) != len(DRIVER_COLUMNS) or fields[0] not in PLATES:
-                raise ValueError
-            values = [float(field) for field in fields[1:]]
-            if not all(math.isfinite(value) and value >= 0 for value in values[:2]):
-                raise ValueError
-            if not all(math.isfinite(value) and value > 0 for value in values[2:]):
-                raise ValueError
-        except ValueError:
-            raise LaunchError(f"{path}, line {number} is unreadable: {line!r}")
-        output = fields[0]
-        if output in table["wire"]:
-            raise LaunchError(f"{path}, line {number}: {output} appears twice")
-        table["wire"][output] = tuple(values[:2])
-        for index, name in enumerate(VIEWS):
-            table[name][output] = tuple(values[2 + 4 * index:6 + 4 * index])
-
-    if header is None:
-        raise LaunchError(f"{path} has no column line")
-    missing = [output for output in PLATES if output not in table["wire"]]
-    if missing:
-        raise LaunchError(f"{path} lacks {len(missing)} of its lines, the first {missing[0]}")
+    rows = _read_rows(path, DRIVER_COLUMNS, PLATES, "lines",
+                      lambda values: _finite(values[:2], lambda v: v >= 0) and _finite(values[2:], lambda v: v > 0))
+    table = {"wire": {output: tuple(values[:2]) for output, values in rows.items()}}
+    for index, name in enumerate(VIEWS):
+        table[name] = {output: tuple(values[2 + 4 * index:6 + 4 * index]) for output, values in rows.items()}
     return table
 
 
