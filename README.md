@@ -98,18 +98,25 @@ KLayout's Python module for the pictures), the SKY130 kit under $PDK_ROOT, and `
 project's sign-off command. Only a `signoff run` whose last
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending list.
 
+On a fresh machine `make sim CORNER=tt` runs the main job and `make test` the tests. Each checks
+first that its tools, the kit under PDK_ROOT and (for `make test`) FLOW_HOME are there and names
+what is missing, and installs the Python packages it needs (NumPy, pytest, matplotlib for the
+pictures) only where they do not import. The long targets print a line as each ngspice run starts
+and ends, with its CPU time, and the figures as the bench prints them. Signoff keeps a bench's
+output in its log until the run ends, so `make sim` and `make settle` follow that log.
+
 | Command | What it does |
 |---|---|
 | `make build` | netlists the xschem leaves, compiles the cosimulated logic and the model, draws the capacitor array and extracts it |
 | `make layout` | draws the capacitor array (layout/cdac_array.tcl in Magic, with Magic's DRC), runs LVS against the xschem netlist and extraction of capacitance (`signoff extract`), and redraws doc/cdac_array_layout.png; under a minute |
-| `make sim CORNER=tt` | runs the whole macro on transistors with model-compensated codes and prints the tone-bin cancellation (the cancel bench); about 30 CPU minutes |
-| `make trim SEED=7` | runs the production trim in trim mode and its recheck on mismatch instance 7 in one ngspice run, writing trim_seed7.hex; about 40 CPU minutes |
+| `make sim CORNER=tt` | runs the whole macro on transistors with model-compensated codes and prints the tone-bin cancellation (the cancel bench): the block run, the compression run, the replica's transient and the tone's .ac reference; TIME_SIM |
+| `make trim SEED=7` | runs the production trim in trim mode and its recheck on mismatch instance 7 in one ngspice run, writing trim_seed7.hex; TIME_TRIM |
 | `make settle CORNER=ss` | simulates the settling of a 128-LSB step on the extracted array against the ideal response; about 4 CPU minutes |
-| `make -j2 trim-skew` | the trim's own checks: the array without mismatch (trim_nominal.hex, also `make trim-nominal`) and the same with 100 ps on the LSB bank's drivers, patched into a copy, then the largest change of a word; about 40 CPU minutes each |
-| `make model-inl` | the model's DNL and INL over 200 mismatch draws at tt, and doc/model_inl.png; about 9 CPU minutes. `make model-inl-offsets` runs the same with LSBN's total and the bridge offset |
-| `make plots` | the datasheet's curves: the loop bench at tt, ss and ff and the settle and cancel benches at tt into build/plots, then `make model-inl` and `make layout`, and benches/plots.py draws doc/loop_gain.png, doc/settle_step.png and doc/cancel_spectrum.png; about 40 CPU minutes, 25 to 29 of them the cancel run, and 25 to 30 minutes with `make -j2 plots` |
+| `make -j2 trim-skew` | the trim's own checks: the array without mismatch (trim_nominal.hex, also `make trim-nominal`) and the same with 100 ps on the LSB bank's drivers, patched into a copy, then the largest change of a word; about 60 CPU minutes each on a loaded machine |
+| `make model-inl` | the model's DNL and INL over 200 mismatch draws at tt, and doc/model_inl.png; TIME_INL. `make model-inl-offsets` runs the same with LSBN's total and the bridge offset |
+| `make plots` | the datasheet's curves: the loop bench at tt, ss and ff and the settle and cancel benches at tt into build/plots, then `make model-inl` and `make layout`, and benches/plots.py draws doc/loop_gain.png, doc/settle_step.png and doc/cancel_spectrum.png; about 40 CPU minutes before the plate drivers, most of them the cancel run, and `make -j2 plots` runs the cancel run beside the others |
 | `make logic` | the controller's self-checking testbench and reset test in Icarus; seconds |
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd, slow and fast corners, and rewrites flow/launch_delays.txt and flow/plate_drivers.txt, the launch delays, driver inputs and line wires that the transients read; about 5 minutes |
-| `make test` | the CI run: `signoff run` on every configuration in signoff/, pytest, then the pending list; 41 minutes on 8 cores in the run above (2476 s) |
+| `make test` | the CI run: pytest, then `signoff run` on every configuration in signoff/ (the array's and the crossings' beside the macro's), then the pending list; TIME_TEST |
 
 CI runs `bash .ci/run`, which installs what it uses and calls `make test`.

@@ -37,8 +37,11 @@ build/model_inl: benches/plots.py draws the first three, benches/plot_model_inl.
 DNL and INL, and layout/plot_layout.py the layout from its GDS. Every simulation behind them ran
 at commit a315ec1 on transistors, with the capacitor array extracted from its layout (capacitance
 only) and the other blocks on the schematic, except the DNL and INL, which come from the model.
-Each run gave its rows of the results again, to the digits given there (cancellation 63.849 dB
-and settling 33.389 ns at tt, as in the CI run).
+Each run gave its rows of the results of that time again (cancellation 63.849 dB and settling
+33.389 ns at tt). The pictures were not redrawn after the plate drivers, the LSBN reset, the
+thermometer's new order and the compression's second term went in, so their figures are those of
+a315ec1, not of the results above. The model's INL before trim, in particular, fell from the
+0.461 LSB drawn to the figure in the results.
 
 ![Loop gain and phase of the TIA at tt, ss and ff](loop_gain.png)
 
@@ -174,5 +177,8 @@ layout/plot_layout.py (`make layout`, also run by `make plots`): met1 buses and 
 bottom-plate tracks on the left, met4 top-plate straps out to the met5 spines on the right. The
 MSB side's rows sit at the top and the bottom, a row of dummies on VSS inside them, then the LSB
 side's rows, and in the middle the C/8 trim squares around the dummy's two sized cells. Every dummy is on VSS, and a tap under the left
-column ties the substrate to VSS. One MSB unit equals 32 LSBs of the array alone within
+column ties the substrate to VSS. The thermometer takes the MSB units in groups of four
+common-centroid slots, alternating between the inner and the outer rows from level to level, so
+the rows' difference in wiring (about 170 aF a unit) stays a per-unit error: the wiring alone
+gives 0.061 LSB of INL (array bench, wiring_inl_lsb), where filling from the centre out gave 0.317. One MSB unit equals 32 LSBs of the array alone within
 -0.11 / -0.10 / -0.00% (P) and +0.05 / +0.03 / +0.18% (N) at tt / ss / ff.
