@@ -249,14 +249,14 @@ def tone_amplitude(charge_table, low=CODE_LOW, high=CODE_HIGH, margin=0.5):
     return differential / 2
 
 
-def compensated_codes(charge_table, amplitude, delay, periods, first_period, k_step=0.0, k_step4=0.0,
+def compensated_codes(charge_table, amplitude, delay, periods, first_period, k_step=0.0,
                       low=CODE_LOW, high=CODE_HIGH):
     """Codes whose charge steps cancel the tone at its bin.
 
     A step launched at t_n must carry -T i(t_n) (differential), so the delivered charge follows
     the running sum of that, centred in the table. A step of n LSB delivers its charge times
-    (1 - k_step n^2 - k_step4 n^4), as in the model, so each code is the one whose step brings the
-    delivered sum nearest to it; the rounding of one period is made good in the next. A code outside low..high fails, since
+    (1 - k_step n^2), so each code is the one whose step brings the delivered sum nearest to it;
+    the rounding of one period is made good in the next. A code outside low..high fails, since
     the search would otherwise clip at the table's ends without a word.
     """
     table = np.asarray(charge_table, dtype=float)
@@ -271,10 +271,7 @@ def compensated_codes(charge_table, amplitude, delay, periods, first_period, k_s
     delivered = table[codes[0]]
     for aim in target[1:]:
         step = table - table[codes[-1]]
-        size = (step / lsb) ** 2
-        reach = delivered + step * (1 - k_step * size - k_step4 * size**2)
-        # the compression is fitted up to the largest step measured and not trusted beyond it
-        reach[size > max(COMPRESSION_SIZES) ** 2] = np.inf
+        reach = delivered + step * (1 - k_step * (step / lsb) ** 2)
         codes.append(int(np.argmin(np.abs(reach - aim))))
         delivered = reach[codes[-1]]
     codes = np.array(codes, dtype=int)
@@ -283,7 +280,7 @@ def compensated_codes(charge_table, amplitude, delay, periods, first_period, k_s
     return codes
 
 
-def full_scale_codes(charge_table, delay, periods, first_period, k_step=0.0, k_step4=0.0, tries=8):
+def full_scale_codes(charge_table, delay, periods, first_period, k_step=0.0, tries=8):
     """The largest tone whose compensated codes stay within CODE_LOW..CODE_HIGH, and its codes.
 
     Compression and the delay stretch the codes past the swing that tone_amplitude allows for,
@@ -294,10 +291,10 @@ def full_scale_codes(charge_table, delay, periods, first_period, k_step=0.0, k_s
     allowed = table[CODE_HIGH] - table[CODE_LOW]
     for _ in range(tries):
         try:
-            codes = compensated_codes(table, amplitude, delay, periods, first_period, k_step, k_step4)
+            codes = compensated_codes(table, amplitude, delay, periods, first_period, k_step)
             return amplitude, codes
         except BenchError:
-            codes = compensated_codes(table, amplitude, delay, periods, first_period, k_step, k_step4,
+            codes = compensated_codes(table, amplitude, delay, periods, first_period, k_step,
                                       low=0, high=1023)
             used = table[codes.max()] - table[codes.min()]
             amplitude *= min(allowed / used, 1 - 1e-3)
@@ -518,31 +515,25 @@ def characterise(corner, trim=False):
 # STEP COMPRESSION OF THE TIA
 
 COMPRESSION_CENTRE = 512
-COMPRESSION_SIZES = (16, 32, 64, 128, 256, 512)
+COMPRESSION_SIZES = (16, 32, 64, 128)
+
+
 COMPRESSION_HOLD = 2
 
 
 def compression_plan():
-    """Codes that step away by each size and back, up and down, and the index of each measured step.
+    """Codes that step up and down by each size around mid-scale, and the index of each step.
 
-    Steps to 256 LSB go up and down from 512; up from 512 the 16-LSB step is the bank's bit 4, down
-    from it one unit against that bit. A 512-LSB step cannot sit on 512 within codes 10 to 1013,
-    so it goes up from 256 and down from 768, and the move to that base is held but not measured.
+    Up from 512 the 16-LSB step is the bank's bit 4, down from it one unit against that bit.
     Each code is held two periods: at ss the loop's tail still holds 0.07% of a step 50 ns after
     its edge, which a one-period window would lose from its area.
     """
     codes = [COMPRESSION_CENTRE] * 3
-    steps = []
     for sign in (1, -1):
         for size in COMPRESSION_SIZES:
-            base = COMPRESSION_CENTRE if size <= COMPRESSION_CENTRE // 2 else COMPRESSION_CENTRE - sign * size // 2
-            if codes[-1] != base:
-                codes += [base] * COMPRESSION_HOLD
-            for code in (base + sign * size, base):
-                steps.append(len(codes))
-                codes += [code] * COMPRESSION_HOLD
-    if min(codes) < CODE_LOW or max(codes) > CODE_HIGH:
-        raise BenchError(f"the compression plan reaches codes {min(codes)} to {max(codes)}")
+            codes += [COMPRESSION_CENTRE + sign * size] * COMPRESSION_HOLD
+            codes += [COMPRESSION_CENTRE] * COMPRESSION_HOLD
+    steps = [index for index in range(3, len(codes)) if codes[index] != codes[index - 1]]
     return codes, steps
 
 
@@ -558,13 +549,11 @@ def charge_parts(params, codes, word=32):
     return np.array(parts)
 
 
-def compression(corner, params, centroids=False):
+def compression(corner, params):
     """Steps through the whole macro: each one's output area against its held-node charge.
 
-    Returns k_step, k_step4 and bank_ratio as fitted, each step's size, its gain with the LSB
-    side's ratio taken out, what the fit leaves of its area (and what the square alone leaves),
-    and each step's peak output excursion per side. With `centroids`, the same codes are also
-    run into a held node for each step's charge centroid against its edge.
+    Returns k_step and bank_ratio as fitted, and each step's size, its gain with the LSB side's
+    ratio taken out, and what the fit leaves of its area.
     """
     codes, steps = compression_plan()
     periods = RESET_PERIODS + len(codes) + 1
@@ -573,40 +562,18 @@ def compression(corner, params, centroids=False):
     run_deck(corner, "steps", macro_deck(corner, "step compression", codes, periods, control=control))
     time, columns = measure.read_wrdata(corner.folder / "steps.txt", ["p", "n"])
     edges = [edge_time(RESET_PERIODS + index) for index in steps]
-    window = COMPRESSION_HOLD * PERIOD
-
-    # Each step away is paired with the step back, and the half difference of their areas is
-    # taken. The offset and the clock's feedthrough are alike in both and drop out; a level read
-    # before each edge would carry tens of uV of them into a 100 ns window.
-    areas = measure.step_areas(time, columns["p"] - columns["n"], edges, window, level=0.0)
+    # Each step away from 512 is paired with the step back, and the half difference of their
+    # areas is taken. The offset and the clock's feedthrough are alike in both and drop out; a
+    # level read before each edge would carry tens of uV of them into a 100 ns window.
+    areas = measure.step_areas(time, columns["p"] - columns["n"], edges, COMPRESSION_HOLD * PERIOD, level=0.0)
     parts = charge_parts(params, codes)
     change = np.array([parts[index] - parts[index - 1] for index in steps])
     areas = (areas[0::2] - areas[1::2]) / 2
     change = (change[0::2] - change[1::2]) / 2
     sizes = np.array([abs(codes[index] - codes[index - 1]) for index in steps[0::2]])
-    k_step, k_step4, bank_ratio, residual = measure.compression_fit(sizes, areas, change[:, 0], change[:, 1])
-    *_, square = measure.compression_fit(sizes, areas, change[:, 0], change[:, 1], powers=(2,))
+    k_step, bank_ratio, residual = measure.compression_fit(sizes, areas, change[:, 0], change[:, 1])
     gains = areas / (change[:, 0] + bank_ratio * change[:, 1])
-
-    # OUTPUT SWING
-    swing = {side: measure.step_peaks(time, columns[side], edges, window) for side in ("p", "n")}
-    levels = {side: (float(columns[side][time > edges[0]].min()), float(columns[side][time > edges[0]].max()))
-              for side in ("p", "n")}
-
-    found = {"k_step": k_step, "k_step4": k_step4, "bank_ratio": bank_ratio, "sizes": sizes, "gains": gains,
-             "residual": residual, "residual_square": square,
-             "step_sizes": np.array([abs(codes[index] - codes[index - 1]) for index in steps]),
-             "peak_p": swing["p"], "peak_n": swing["n"], "levels": levels}
-    if not centroids:
-        return found
-
-    # CENTROIDS INTO A HELD NODE
-    control = (f"save i(vholdp) i(vholdn)\n{transient(periods * PERIOD)}"
-               "wrdata held_steps.txt i(vholdp) i(vholdn)\nquit\n")
-    run_deck(corner, "held_steps", held_deck(corner, "step delays", codes, periods, control))
-    time, columns = measure.read_wrdata(corner.folder / "held_steps.txt", ["p", "n"])
-    _, found["centroids"] = measure.step_charges(time, columns["p"] - columns["n"], edges, window)
-    return found
+    return {"k_step": k_step, "bank_ratio": bank_ratio, "sizes": sizes, "gains": gains, "residual": residual}
 
 
 def transient(stop):
@@ -629,7 +596,7 @@ TIA_KEYS = ["a0", "wu", "rf", "cf", "csum", "rmix", "cmix"]
 def write_params(corner, params, name="model_params.txt"):
     """The model's parameters file. The TIA's go in where the loop run gave them."""
     path = corner.folder / name
-    keys = MODEL_KEYS + ["k_step", "k_step4", "bank_ratio"]
+    keys = MODEL_KEYS + ["k_step", "bank_ratio"]
     missing = [key for key in keys if key not in params]
     if missing:
         raise BenchError(f"no block run gave {', '.join(missing)}")

@@ -13,12 +13,11 @@ def main():
     corner = bench.Corner()
     params = bench.characterise(corner)
     params.update({key: value for key, value in bench.compression(corner, params).items()
-                   if key in ("k_step", "k_step4", "bank_ratio")})
+                   if key in ("k_step", "bank_ratio")})
     table = bench.model_table(corner, params)
     periods = WARMUP + bench.WINDOW + 1
     amplitude, codes = bench.full_scale_codes(table, params["d_ns"] * 1e-9, periods,
-                                              first_period=bench.RESET_PERIODS, k_step=params["k_step"],
-                                              k_step4=params["k_step4"])
+                                              first_period=bench.RESET_PERIODS, k_step=params["k_step"])
     start = (bench.RESET_PERIODS + WARMUP) * bench.PERIOD
     total = bench.RESET_PERIODS + periods
     control = (f"save v(outp) v(outn)\n{bench.transient(total * bench.PERIOD)}"
@@ -54,7 +53,6 @@ def main():
     print(f"code_max = {codes.max()}")
     print(f"d_ns = {params['d_ns']:.4f}")
     print(f"k_step = {params['k_step']:.4e}")
-    print(f"k_step4 = {params['k_step4']:.4e}")
     print(f"bank_ratio = {params['bank_ratio']:.5f}")
     print(f"cancel_db = {measure.cancellation_db(alone, together):.3f}")
     print(f"cancel_shifted_db = {shifted:.3f}")

@@ -194,58 +194,32 @@ def step_areas(time, value, edges, period, quiet=1e-9, level=None):
     return np.array(areas)
 
 
-def step_peaks(time, value, edges, period, quiet=1e-9):
-    """Largest excursion of the value in each window [edge, edge + period) from its level `quiet`
-    before the edge, with its sign."""
-    time, value = _checked(time, value)
-    peaks = []
-    for edge in edges:
-        if edge - quiet < time[0] or edge + period > time[-1] * (1 + 1e-12):
-            raise MeasureError(f"the window at {edge} s lies outside the waveform")
-        edges_in, levels, _ = _window(time, value, edge, edge + period)
-        excursion = levels - _interpolate(time, value, np.array([edge - quiet]))[0]
-        peaks.append(excursion[np.argmax(np.abs(excursion))])
-    return np.array(peaks)
-
-
 # STEP COMPRESSION
 
-def compression_fit(sizes, areas, unit_charges, bank_charges, powers=(2, 4)):
-    """Fit of each step's output area to G (q_units + b q_bank) (1 - k2 n^2 - k4 n^4), n its size in LSB.
+def compression_fit(sizes, areas, unit_charges, bank_charges):
+    """Fit of each step's output area to G (q_units + b q_bank) (1 - k n^2), n its size in LSB.
 
     q_units is the step's charge from MSB units and q_bank from the LSB side (bank and trim), both
-    into a held node. b is the LSB side's charge as the TIA receives it against the units', and
-    k2, k4 the first stage's compression. `powers` names the terms fitted, (2, 4) or (2,) for the
-    square alone, whose k4 is then zero. The area is linear in G, G b and G k (the products b k are
-    dropped). Each step is weighted by the inverse of its charge, so the fit minimises the relative
-    errors by which the model is judged, not the errors of the largest steps. Returns (k2, k4, b, residual), the residual being each area
-    against the fit, relative.
+    into a held node. b is the LSB side's charge as the TIA receives it against the units', and k
+    the first stage's compression. The area is linear in G, G b and G k (the product b k is
+    dropped). Returns (k, b, residual), the residual being each area against the fit, relative.
     """
     sizes, areas, units, bank = (np.asarray(values, dtype=float) for values in (sizes, areas, unit_charges, bank_charges))
-    if tuple(powers) not in ((2,), (2, 4)):
-        raise MeasureError(f"no compression fit with the powers {powers}")
-    if sizes.ndim != 1 or not sizes.shape == areas.shape == units.shape == bank.shape or sizes.size < 2 + 2 * len(powers):
-        raise MeasureError(f"expected {2 + 2 * len(powers)} or more steps, each with its size, area and two charges")
+    if sizes.ndim != 1 or not sizes.shape == areas.shape == units.shape == bank.shape or sizes.size < 4:
+        raise MeasureError("expected four or more steps, each with its size, area and two charges")
     if not all(np.all(np.isfinite(values)) for values in (sizes, areas, units, bank)) or np.any(sizes <= 0):
         raise MeasureError("a step's size, area or charge is not a finite value")
-    if np.unique(sizes).size < len(powers) + 1:
-        raise MeasureError(f"the compression needs {len(powers) + 1} step sizes or more")
     total = units + bank
-    if np.any(total == 0):
-        raise MeasureError("a step carries no charge")
-    weight = 1 / np.abs(total)
-    columns = np.column_stack([units, bank] + [-sizes**power * total for power in powers]) * weight[:, None]
-    # each column scaled to one before the solve: unscaled, the compression columns are 1e4 to
-    # 1e10 times the others and the fit lost digits with the order of the steps
+    columns = np.column_stack((units, bank, -sizes**2 * total))
+    # each column scaled to one before the solve: unscaled, the compression column is 1e4 times
+    # the others and the fit lost digits with the order of the steps
     scale = np.abs(columns).max(axis=0).clip(min=1e-300)
-    if np.linalg.matrix_rank(columns / scale) < columns.shape[1]:
+    if np.linalg.matrix_rank(columns / scale) < 3:
         raise MeasureError("the steps do not separate the units, the LSB side and the compression")
-    solved = np.linalg.lstsq(columns / scale, areas * weight, rcond=None)[0] / scale
-    gain, b = solved[0], solved[1] / solved[0]
-    k2 = solved[2] / gain
-    k4 = solved[3] / gain if len(powers) == 2 else 0.0
-    predicted = gain * (units + b * bank) * (1 - k2 * sizes**2 - k4 * sizes**4)
-    return float(k2), float(k4), float(b), areas / predicted - 1
+    gain, gain_bank, gain_k = np.linalg.lstsq(columns / scale, areas, rcond=None)[0] / scale
+    k, b = gain_k / gain, gain_bank / gain
+    predicted = gain * (units + b * bank) * (1 - k * sizes**2)
+    return float(k), float(b), areas / predicted - 1
 
 
 # TRIM

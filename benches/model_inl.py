@@ -329,7 +329,7 @@ def block_run(corner):
     """The model's parameters at the corner, the array as extracted and its MIMs' capacitances."""
     params = bench.characterise(corner, trim=True)
     params.update({key: value for key, value in bench.compression(corner, params).items()
-                   if key in ("k_step", "k_step4", "bank_ratio")})
+                   if key in ("k_step", "bank_ratio")})
     array = Array(corner.netlist)
     nominal = nominal_capacitance(array, mim_capacitances(corner, array.sizes))
     return params, array, nominal

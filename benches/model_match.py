@@ -16,7 +16,7 @@ def main():
     corner = bench.Corner()
     params = bench.characterise(corner)
     params.update({key: value for key, value in bench.compression(corner, params).items()
-                   if key in ("k_step", "k_step4", "bank_ratio")})
+                   if key in ("k_step", "bank_ratio")})
     params.update(bench.tia_params(corner))
     table = bench.model_table(corner, params)
 

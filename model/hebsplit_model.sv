@@ -7,8 +7,7 @@ module hebsplit_model;
   real q_lsb [0:4];
   real q_trim [0:5];   // stepped where the block run steps the trim bits, else q_lsb[0] 2^b / 8
   real d_ns;           // clock edge to charge
-  real k_step;         // charge lost by a step of n LSB: k_step n^2 + k_step4 n^4, per unit of its charge
-  real k_step4;
+  real k_step;         // charge lost by a step of n LSB: k_step n^2, per unit of its charge
   real bank_ratio;     // LSB side's charge into the TIA against the units', fitted to the macro's output areas
   real a0;             // amplifier DC gain, differential, into its feedback network and load
   real wu;             // amplifier unity-gain frequency, rad/s
@@ -19,7 +18,7 @@ module hebsplit_model;
   bit seen_msb [0:30];
   bit seen_lsb [0:4];
   bit seen_trim [0:5];
-  bit seen_d, seen_k, seen_k4, seen_bank;
+  bit seen_d, seen_k, seen_bank;
   bit seen_a0, seen_wu, seen_rf, seen_cf, seen_csum, seen_rmix, seen_cmix;
 
   // TRIM WORDS
@@ -42,14 +41,14 @@ module hebsplit_model;
   endfunction
 
   // CHARGE THAT A STEP DELIVERS
-  // The first stage compresses a large step in its square and fourth power, measured at the corner.
+  // The first stage compresses a large step as its square, measured at the corner.
   function automatic real delivered(real step);
     real lsb, n;
     lsb = 0.0;
     for (int b = 0; b < 5; b++) lsb += q_lsb[b];
     lsb = bank_ratio * lsb / 31.0;
     n = step / lsb;
-    return step * (1.0 - k_step * n * n - k_step4 * n * n * n * n);
+    return step * (1.0 - k_step * n * n);
   endfunction
 
   // TIA
@@ -100,9 +99,6 @@ module hebsplit_model;
       end else if (name == "k_step") begin
         k_step = value;
         seen_k = 1;
-      end else if (name == "k_step4") begin
-        k_step4 = value;
-        seen_k4 = 1;
       end else if (name == "bank_ratio") begin
         bank_ratio = value;
         seen_bank = 1;
@@ -136,8 +132,7 @@ module hebsplit_model;
     foreach (seen_msb[k]) if (!seen_msb[k]) $fatal(1, "%s: q_msb%0d missing", path, k);
     foreach (seen_lsb[b]) if (!seen_lsb[b]) $fatal(1, "%s: q_lsb%0d missing", path, b);
     foreach (seen_trim[b]) if (!seen_trim[b]) $fatal(1, "%s: q_trim%0d missing", path, b);
-    if (!(seen_d && seen_k && seen_k4 && seen_bank))
-      $fatal(1, "%s: d_ns, k_step, k_step4 and bank_ratio are all needed", path);
+    if (!(seen_d && seen_k && seen_bank)) $fatal(1, "%s: d_ns, k_step and bank_ratio are all needed", path);
   endtask
 
   function automatic bit is_blank(string line);

@@ -11,13 +11,11 @@ import measure  # noqa: E402
 LSB = 2.8e-15  # differential charge of one LSB
 
 
-def replica_against_tone(table, delay, launch_delay=None, periods=256, k_codes=0.0, k_replica=0.0,
-                         k4_codes=0.0, k4_replica=0.0):
-    amplitude, codes = bench.full_scale_codes(table, delay, periods, first_period=0, k_step=k_codes,
-                                              k_step4=k4_codes)
+def replica_against_tone(table, delay, launch_delay=None, periods=256, k_codes=0.0, k_replica=0.0):
+    amplitude, codes = bench.full_scale_codes(table, delay, periods, first_period=0, k_step=k_codes)
     launch = np.array([bench.edge_time(n) for n in range(periods)]) + (delay if launch_delay is None else launch_delay)
     charges = np.diff(np.concatenate(([table[codes[0]]], table[codes])))
-    charges = charges * (1 - k_replica * (charges / LSB) ** 2 - k4_replica * (charges / LSB) ** 4)
+    charges = charges * (1 - k_replica * (charges / LSB) ** 2)
     start = launch[128] - 1e-9
     time = np.sort(np.concatenate((np.linspace(start - 1e-9, start + 128 * bench.PERIOD + 1e-9, 400001), launch[128:])))
     # the replica's charge as a running sum (its current integrated), the tone likewise
@@ -55,18 +53,6 @@ def test_codes_make_good_a_compressing_replica():
     _, depth = replica_against_tone(table, delay=2e-9, k_codes=6e-7, k_replica=6e-7)
     assert blind < 45
     assert depth > 55
-
-
-def test_codes_make_good_the_fourth_power():
-    table = np.arange(1024) * LSB
-    _, blind = replica_against_tone(table, delay=2e-9, k_codes=3e-7, k_replica=3e-7, k4_replica=1e-11)
-    _, depth = replica_against_tone(table, delay=2e-9, k_codes=3e-7, k_replica=3e-7, k4_codes=1e-11,
-                                    k4_replica=1e-11)
-    _, wrong = replica_against_tone(table, delay=2e-9, k_codes=3e-7, k_replica=3e-7, k4_codes=-1e-11,
-                                    k4_replica=1e-11)
-    assert depth > 55
-    assert depth > blind + 6
-    assert wrong < blind
 
 
 def test_compression_at_zero_keeps_the_nearest_codes():
@@ -212,7 +198,7 @@ def test_each_unit_takes_its_own_wiring_into_the_summing_nodes(tmp_path):
 def test_the_loop_figures_go_to_the_model_all_or_none(tmp_path):
     corner = bench.standalone("tt", 7, tmp_path / "run")
     params = {key: 1e-15 for key in bench.MODEL_KEYS}
-    params.update(k_step=1e-6, k_step4=1e-13, bank_ratio=1.0)
+    params.update(k_step=1e-6, bank_ratio=1.0)
     assert "a0" not in bench.write_params(corner, params).read_text()
     tia = {"a0": 9400.0, "wu": 1.7e9, "rf": 2554.0, "cf": 1.19e-12, "csum": 3.4e-12, "rmix": 5e3, "cmix": 5e-13}
     text = bench.write_params(corner, dict(params, **tia)).read_text()
@@ -263,17 +249,3 @@ def test_a_loop_deck_at_another_frequency_is_caught():
         bench.loop_tone("ac lin 1 781.25k 781.25k\n")
     with pytest.raises(bench.BenchError):
         bench.loop_tone(".csparam tone_frequency=781.25k\n.csparam tone_frequency=781.25k\n")
-
-
-def test_the_compression_plan_pairs_every_size_up_and_down_within_the_codes():
-    codes, steps = bench.compression_plan()
-    assert min(codes) >= bench.CODE_LOW and max(codes) <= bench.CODE_HIGH
-    moves = [codes[index] - codes[index - 1] for index in steps]
-    away, back = moves[0::2], moves[1::2]
-    assert away == [-move for move in back]
-    assert sorted(abs(move) for move in away) == sorted(list(bench.COMPRESSION_SIZES) * 2)
-    assert sorted(move > 0 for move in away) == [False] * 6 + [True] * 6
-    # every measured code is held, and so is the one before it
-    for index in steps:
-        assert codes[index:index + bench.COMPRESSION_HOLD] == [codes[index]] * bench.COMPRESSION_HOLD
-        assert codes[index - bench.COMPRESSION_HOLD:index] == [codes[index - 1]] * bench.COMPRESSION_HOLD

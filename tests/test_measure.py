@@ -319,110 +319,61 @@ def test_step_areas_outside_the_waveform_fail():
         measure.step_areas(time, np.zeros_like(time), [10e-9], 50e-9)
 
 
-SIZES = np.array([16, 32, 64, 128, 256, 512, 16, 32, 64, 128, 256, 512])
+SIZES = np.array([16, 16, 32, 32, 64, 64, 128, 128, 16, 16, 32, 32, 64, 64, 128, 128])
 LSB_CHARGE = 2.8e-15
 
 
 def plan_charges():
-    """Unit and LSB-side charges of the compression plan's pairs (the 16-LSB pair down is one unit
-    against bank bit 4)."""
-    sign = np.array([1] * 6 + [-1] * 6)
+    """Unit and LSB-side charges of the compression plan's steps (the 16-LSB steps down are one
+    unit against bank bit 4)."""
+    sign = np.array([1, -1] * 4 + [-1, 1] * 4)
     units = np.where(SIZES == 16, 0.0, SIZES * LSB_CHARGE)
-    units[6] = 32 * LSB_CHARGE
+    units[8:10] = 32 * LSB_CHARGE
     bank = np.where(SIZES == 16, 16 * LSB_CHARGE, 0.0)
-    bank[6] = -16 * LSB_CHARGE
+    bank[8:10] = -16 * LSB_CHARGE
     return sign * units, sign * bank
 
 
-def plan_areas(k2, k4, b, gain=-2500.0):
+@pytest.mark.parametrize("k, b", [(5e-7, 1.0), (-2e-7, 1.003), (6e-8, 0.997)])
+def test_compression_fit_recovers_k_and_the_bank_ratio(k, b):
     units, bank = plan_charges()
-    return gain * (units + b * bank) * (1 - k2 * SIZES**2 - k4 * SIZES**4), units, bank
-
-
-@pytest.mark.parametrize("k2, k4, b", [(5e-8, 2e-14, 1.0), (-2e-8, 4e-14, 1.003), (6e-8, -1e-14, 0.997),
-                                       (8e-8, 0.0, 1.001)])
-def test_compression_fit_recovers_both_terms_and_the_bank_ratio(k2, k4, b):
-    areas, units, bank = plan_areas(k2, k4, b)
-    fitted_k2, fitted_k4, fitted_b, residual = measure.compression_fit(SIZES, areas, units, bank)
-    assert fitted_k2 == pytest.approx(k2, rel=1e-2, abs=2e-10)
-    assert fitted_k4 == pytest.approx(k4, rel=1e-2, abs=2e-16)
+    areas = -2500 * (units + b * bank) * (1 - k * SIZES**2)
+    fitted_k, fitted_b, residual = measure.compression_fit(SIZES, areas, units, bank)
+    assert fitted_k == pytest.approx(k, rel=2e-3, abs=1e-10)
     assert fitted_b == pytest.approx(b, abs=2e-5)
     assert np.max(np.abs(residual)) < 5e-5
 
 
-def test_compression_fit_of_the_square_alone():
-    areas, units, bank = plan_areas(5e-8, 0.0, 1.002)
-    k2, k4, b, residual = measure.compression_fit(SIZES, areas, units, bank, powers=(2,))
-    assert (k2, k4) == (pytest.approx(5e-8, rel=1e-3), 0.0)
-    assert b == pytest.approx(1.002, abs=2e-5)
-    assert np.max(np.abs(residual)) < 5e-5
-
-    # a fourth-power loss of 1% at 512 LSB is beyond the square alone, not beyond both terms
-    areas, units, bank = plan_areas(5e-8, 0.01 / 512**4, 1.002)
-    *_, square = measure.compression_fit(SIZES, areas, units, bank, powers=(2,))
-    *_, both = measure.compression_fit(SIZES, areas, units, bank)
-    assert np.max(np.abs(square)) > 1e-3
-    assert np.max(np.abs(both)) < 5e-5
-
-
-@pytest.mark.parametrize("powers", [(2,), (2, 4)])
-def test_compression_fit_in_either_order(powers):
-    areas, units, bank = plan_areas(3e-8, 2e-14, 1.002, gain=1.0)
-    forward = measure.compression_fit(SIZES, areas, units, bank, powers)
-    backward = measure.compression_fit(SIZES[::-1], areas[::-1], units[::-1], bank[::-1], powers)
+def test_compression_fit_in_either_order():
+    units, bank = plan_charges()
+    areas = (units + 1.002 * bank) * (1 - 6e-7 * SIZES**2)
+    forward = measure.compression_fit(SIZES, areas, units, bank)
+    backward = measure.compression_fit(SIZES[::-1], areas[::-1], units[::-1], bank[::-1])
+    # the least-squares solve rounds differently in each order: 1.4e-12 apart with numpy 2.4
     assert forward[0] == pytest.approx(backward[0], rel=1e-9)
-    assert forward[1] == pytest.approx(backward[1], rel=1e-9, abs=1e-30)
-    assert forward[2] == pytest.approx(backward[2], rel=1e-12)
-    assert forward[3][0] == pytest.approx(backward[3][-1], abs=1e-9)
+    assert forward[1] == pytest.approx(backward[1], rel=1e-12)
+    assert forward[2][0] == pytest.approx(backward[2][-1], abs=1e-9)
 
 
-def test_compression_fit_weighs_every_step_by_its_own_charge():
-    # a 0.05% error on the 16-LSB pairs alone: an unweighted fit would leave it there, and a
-    # weighted one spreads it so that no step is left with more
-    areas, units, bank = plan_areas(3e-8, 2e-14, 1.0, gain=1.0)
-    areas[SIZES == 16] *= 1.0005
-    *_, residual = measure.compression_fit(SIZES, areas, units, bank)
-    assert np.max(np.abs(residual)) < 4e-4
-    assert np.max(np.abs(residual[SIZES == 16])) < 4e-4
-
-
-def test_compression_fit_leaves_what_the_terms_do_not_explain():
-    areas, units, bank = plan_areas(0.0, 0.0, 1.0, gain=1.0)
-    areas[4] *= 1.01  # one 256-LSB step off both terms
-    *_, residual = measure.compression_fit(SIZES, areas, units, bank)
+def test_compression_fit_leaves_what_the_square_does_not_explain():
+    units, bank = plan_charges()
+    areas = units + bank
+    areas[6] *= 1.01  # one 128-LSB step off the square law
+    _, _, residual = measure.compression_fit(SIZES, areas, units, bank)
     assert np.max(np.abs(residual)) > 3e-3
 
 
 def test_compression_fit_refuses_bad_input():
-    areas, units, bank = plan_areas(3e-8, 2e-14, 1.0)
+    units, bank = plan_charges()
+    areas = units + bank
     with pytest.raises(measure.MeasureError):
-        measure.compression_fit(SIZES[:5], areas[:5], units[:5], bank[:5])      # too few
+        measure.compression_fit(SIZES[:3], areas[:3], units[:3], bank[:3])      # too few
     garbled = areas.copy()
     garbled[2] = float("nan")
     with pytest.raises(measure.MeasureError):
         measure.compression_fit(SIZES, garbled, units, bank)
     with pytest.raises(measure.MeasureError):
         measure.compression_fit(SIZES, areas, units, np.zeros_like(bank))       # no LSB side
-    with pytest.raises(measure.MeasureError):
-        measure.compression_fit(SIZES, areas[:-1], units, bank)                 # one area short
-    with pytest.raises(measure.MeasureError):
-        measure.compression_fit(SIZES, areas, units, bank, powers=(2, 3))       # no such form
-    with pytest.raises(measure.MeasureError):
-        measure.compression_fit(SIZES, areas, units, -units)                  # a step of no charge
-    narrow = np.where(SIZES > 32, 32, SIZES)
-    with pytest.raises(measure.MeasureError):
-        measure.compression_fit(narrow, areas, units, bank)                     # two sizes, three terms
-
-
-def test_step_peaks_keep_their_sign():
-    time = np.linspace(0, 120e-9, 120001)
-    value = np.full_like(time, 0.9)
-    for edge, height in ((10e-9, 0.4), (60e-9, -0.4)):
-        value += np.where(time >= edge, height * (time - edge) / 3e-9 * np.exp(1 - (time - edge) / 3e-9), 0.0)
-    peaks = measure.step_peaks(time, value, [10e-9, 60e-9], 50e-9)
-    assert peaks == pytest.approx([0.4, -0.4], rel=1e-3)
-    with pytest.raises(measure.MeasureError):
-        measure.step_peaks(time, value, [100e-9], 50e-9)
 
 
 def test_step_charges_outside_the_window_fail():

@@ -49,7 +49,7 @@ def charge(params, code, words):
 
 def delivered(params, step):
     lsb = params["bank_ratio"] * sum(params[f"q_lsb{b}"] for b in range(5)) / 31
-    return step * (1 - params["k_step"] * (step / lsb) ** 2 - params["k_step4"] * (step / lsb) ** 4)
+    return step * (1 - params["k_step"] * (step / lsb) ** 2)
 
 
 def test_steps(model):
@@ -106,20 +106,15 @@ def test_bad_code(model, tmp_path):
     assert done.returncode != 0
 
 
-def ideal_array(tmp_path, k2, k4):
-    lines = [line for line in PARAMS.read_text().splitlines() if not line.startswith(("q_", "bank_ratio", "k_step"))]
-    lines += ["bank_ratio = 1.0", f"k_step = {k2}", f"k_step4 = {k4}"]
+def test_compression_of_a_large_step(model, tmp_path):
+    # codes 512, 640, 512, 528: steps of +128, -128 and +16 LSB on an ideal array with k = 1e-6
+    lines = [line for line in PARAMS.read_text().splitlines() if not line.startswith(("q_", "bank_ratio"))]
+    lines.append("bank_ratio = 1.0")
     lines += [f"q_msb{k} = 8.96e-14" for k in range(31)]
     lines += [f"q_lsb{b} = {2.8e-15 * (1 << b):.6e}" for b in range(5)]
     lines += [f"q_trim{b} = {0.35e-15 * (1 << b):.6e}" for b in range(6)]
     params = tmp_path / "params.txt"
     params.write_text("\n".join(lines) + "\n")
-    return params
-
-
-def test_compression_of_a_large_step(model, tmp_path):
-    # codes 512, 640, 512, 528: steps of +128, -128 and +16 LSB on an ideal array with k = 1e-6
-    params = ideal_array(tmp_path, 1e-6, 0.0)
     codes = tmp_path / "codes.txt"
     codes.write_text("512\n640\n512\n528\n")
     done = run(model, f"+params={params}", f"+codes={codes}")
@@ -132,26 +127,11 @@ def test_compression_of_a_large_step(model, tmp_path):
     assert loss == pytest.approx(1e-6 * (128 ** 2 - 16 ** 2) / (1 - 1e-6 * 16 ** 2), rel=1e-4)
 
 
-def test_fourth_power_of_a_full_scale_step(model, tmp_path):
-    # codes 256, 768, 256, 272: steps of +512, -512 and +16 LSB, with 0.2% in the square and 1% in
-    # the fourth power at 512 LSB
-    k2, k4 = 0.002 / 512**2, 0.01 / 512**4
-    params = ideal_array(tmp_path, k2, k4)
-    codes = tmp_path / "codes.txt"
-    codes.write_text("256\n768\n256\n272\n")
-    done = run(model, f"+params={params}", f"+codes={codes}")
-    assert done.returncode == 0, done.stdout + done.stderr
-    q = [float(step[2]) for step in rows(done.stdout)]
-    assert q[1] == pytest.approx(512 * 2.8e-15 * (1 - 0.012), rel=1e-6)
-    assert q[2] == pytest.approx(-q[1], rel=1e-9)
-    assert q[3] == pytest.approx(16 * 2.8e-15 * (1 - k2 * 16**2 - k4 * 16**4), rel=1e-6)
-
-
-@pytest.mark.parametrize("name", ["k_step", "k_step4", "bank_ratio", "d_ns"])
+@pytest.mark.parametrize("name", ["k_step", "bank_ratio", "d_ns"])
 def test_every_block_run_figure_is_needed(model, tmp_path, name):
     path = tmp_path / "params.txt"
     path.write_text("\n".join(line for line in PARAMS.read_text().splitlines()
-                              if not line.startswith(name + " ")) + "\n")
+                              if not line.startswith(name)) + "\n")
     assert run(model, f"+params={path}", "+table").returncode != 0
     assert run(model, f"+params={path}", f"+codes={CODES}").returncode != 0
 

@@ -310,7 +310,7 @@ def ideal_params():
     params = {f"q_msb{k}": 32 * LSB for k in range(31)}
     params.update({f"q_lsb{b}": LSB * (1 << b) for b in range(5)})
     params.update({f"q_trim{b}": LSB * (1 << b) / 8 for b in range(6)})
-    params.update({"d_ns": 1.2, "k_step": 0.0, "k_step4": 0.0, "bank_ratio": 1.0})
+    params.update({"d_ns": 1.2, "k_step": 0.0, "bank_ratio": 1.0})
     return params
 
 
