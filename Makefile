@@ -126,10 +126,20 @@ layout: build/extracted/cdac_array.spice
 	$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/cdac_array.gds doc/cdac_array_layout.png
 
 # signoff's verdict gates; a pending row is printed, not hidden. The measurements' own tests run
-# first, since they take a minute and the configurations most of an hour.
+# first, since they take a minute and the configurations most of an hour. The array's and the
+# crossings' configurations, about ten minutes of a few cores, run beside the macro's, and their
+# logs are printed after it.
+SIDE_CONFIGS := $(filter-out signoff/hebsplit.toml,$(CONFIGS))
 test: test-prerequisites build
 	python3 -m pytest -q tests
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@mkdir -p build/test; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+	  signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; signoff run signoff/hebsplit.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do cat build/test/$$(basename $$config .toml).log; done; \
+	exit $$status
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
