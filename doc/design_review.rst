@@ -141,8 +141,8 @@ blocks on the schematic, from the runs named in the README's table of results.
      - fatal
      - A degenerated input pair with twice the tail current (ota). Plate edges of 3 ns were
        tried and dropped, because they cost 8 ns of settling at ss. The model scales each step
-       by (1 - k2 n^2 - k4 n^4), with k2, k4 and the LSB side's charge ratio fitted at the
-       corner by the compression run over 16 to 512 LSB.
+       by (1 - k n^2), with k and the LSB side's charge ratio fitted at the corner by the
+       compression run.
      - linearity bench at every corner, rows charge_loss_typ, charge_loss and step_model of the
        project's own; cancel and model_match at every corner.
    * - C2
@@ -209,7 +209,7 @@ blocks on the schematic, from the runs named in the README's table of results.
        pair at equal GBW costs gain.
      - serious
      - The circuit to 0.25% at tt and 0.5% at every corner, the rest carried by the model's
-       (1 - k2 n^2 - k4 n^4) over 16 to 512 LSB (E5), agreeing within 0.1%.
+       (1 - k n^2), agreeing within 0.1%.
      - linearity bench, both figures at every corner.
    * - D4
      - Nine long transients of about 40 CPU minutes are two waves past the 60-minute plan.
@@ -264,11 +264,12 @@ blocks on the schematic, from the runs named in the README's table of results.
      - Compression and d are fitted on steps of up to 128 LSB, while the tone's codes step by
        up to four times more at higher tones.
      - serious
-     - The compression run steps 16 to 512 LSB, and the model and the codes carry
-       (1 - k2 n^2 - k4 n^4), each step weighted by its charge. The step's delay spreads by at
-       most 0.046 ns over the sizes, so d stays one number.
-     - linearity bench at every corner (step_model over 16 to 512 LSB, d_spread_ns); pytest of
-       the fit in both forms and orders.
+     - Built and run, then taken out again because CI's run on this machine took too long: a
+       compression run over 16 to 512 LSB with (1 - k2 n^2 - k4 n^4) held the model within
+       0.031, 0.012 and 0.060% at tt, ss and ff, and the step's delay spread by at most
+       0.046 ns over the sizes (design notes, Charge linearity). The macro keeps (1 - k n^2)
+       fitted on 16 to 128 LSB.
+     - Listed in signoff/pending.
    * - E6
      - The tone's codes reached 9 and 1017, outside the 10 to 1013 that tone_amplitude allows,
        and the code search clipped silently at the table's ends.

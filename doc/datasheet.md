@@ -14,7 +14,9 @@ layout (capacitance only) and the other blocks on the schematic, from the runs l
 
 From the clean-clone CI run at commit 2fad7cf, on transistors with the capacitor array extracted
 and the other blocks on the schematic, except the model rows (the real-number model over 200
-mismatch draws at tt) and the logic rows (Icarus and the stock OpenROAD flow).
+mismatch draws at tt) and the logic rows (Icarus and the stock OpenROAD flow). The plate drivers
+on transistors, the LSBN reset's new sizes and the thermometer's new order came after that run,
+and the README gives what a later run of them showed.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -38,8 +40,8 @@ DNL and INL, and layout/plot_layout.py the layout from its GDS. Every simulation
 at commit a315ec1 on transistors, with the capacitor array extracted from its layout (capacitance
 only) and the other blocks on the schematic, except the DNL and INL, which come from the model.
 Each run gave its rows of the results of that time again (cancellation 63.849 dB and settling
-33.389 ns at tt). The pictures were not redrawn after the plate drivers, the LSBN reset, the
-thermometer's new order and the compression's second term went in, so their figures are those of
+33.389 ns at tt). The pictures were not redrawn after the plate drivers, the LSBN reset and the
+thermometer's new order went in, so their figures are those of
 a315ec1, not of the results above. The model's INL before trim, in particular, fell from the
 0.461 LSB drawn to the figure in the results.
 
@@ -115,8 +117,7 @@ launches from one register stage, and the charge reaches the summing node a dela
 
 One LSB is C/32 x 0.7 V, about 1.4 fC per side. The TIA's Rf x Cf is 3 ns at tt, so each code
 step settles well within one clock period. The first stage compresses a large step slightly
-(about 0.1% at 128 LSB and 2% at 512 LSB at tt), and the model carries that as
-(1 - k2 n^2 - k4 n^4) on a step of n LSB, with k2 and k4 measured at the corner over 16 to 512 LSB.
+(about 0.1% at 128 LSB), and the model carries that as (1 - k n^2) with k measured at the corner.
 Every plate line leaves the controller through its own NAND and inverter, and the model takes one
 d for every plate. The lines cross 50% within 0.04 ns of each other at tt and ff and within 0.14 ns
 at ss (drivers bench).

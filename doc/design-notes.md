@@ -199,8 +199,11 @@ load.
   changed. The fit's compression column is about 1e4 times the others, so the solve lost digits
   with the row order. measure.compression_fit now scales each column to one before the solve,
   and the test passes at its old tolerance.
-- The codes of a full-scale tone at higher tone frequencies step by up to 512 LSB, while k was
-  fitted on 16 to 128 LSB. Read at 512 LSB that fit missed the step by -0.26% at tt and -2.03%
+- The codes of a full-scale tone at higher tone frequencies step by up to 512 LSB, while k is
+  fitted on 16 to 128 LSB. What follows was built, run on a branch and merged, then taken out
+  again: in the clean-clone CI run at 0596096, which held it with the plate drivers, the long
+  transients took 3100 to 3300 CPU s each and the trim seeds ran past their 75 minutes, and the
+  compression run's three times as many codes fed every macro bench. It waits for CI's time. Read at 512 LSB that fit missed the step by -0.26% at tt and -2.03%
   at ss: the loss grows faster than n^2 past 128 LSB (2.1, 4.7 and 1.0% at 512 LSB at tt, ss and
   ff), and n^2 alone fitted over 16 to 512 LSB still leaves 0.33% at ss. The compression run now
   steps 16 to 256 LSB up and down from 512 and 512 LSB between 256 and 768, each paired with its
