@@ -304,8 +304,10 @@ blocks on the schematic, from the runs named in the README's table of results.
      - Every ngspice run prints a stage line with its CPU time, which `make sim` and `make
        settle` follow from signoff's log; tools, the kit and FLOW_HOME are checked first;
        Python packages are installed only where the import fails; `make test` runs pytest first.
-     - `make settle CORNER=tt` and `make sim-prerequisites` with PATH and PDK_ROOT cut, tried by
-       hand (README).
+     - `make settle CORNER=tt` (stage lines and the figures as they came), `make
+       sim-prerequisites` with PATH cut to /usr/bin and /bin, `make build` with PDK_ROOT on a
+       missing folder and `make test-prerequisites` without FLOW_HOME, each naming what is
+       missing; pytest of run_deck.
    * - E11
      - cmfb, fbsw and lsbrst carry no wire loads, and the summing-node and reference routes
        belong to no level.
