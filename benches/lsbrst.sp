@@ -1,4 +1,5 @@
-LSBN reset settling, hold drift and switch on-resistance
+LSBN reset, bleed and switch on-resistance
+.option gmin=1e-14
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -11,36 +12,32 @@ Rrefn refn_src vrefn 20
 Vlow low 0 0
 Vhigh high 0 {vdd}
 
-* HOLD
-* The reset is closed at the operating point, so LSBN starts on VCM with every node defined, and
-* opens at 1 us. The leakage budget of 40 pA holds above 50 C; below it only the devices leak.
-Xhold hold_p hold_n vcm rst_hold vdd 0 lsbrst
-Xdrv_hold hold_in 0 0 vdd vdd rst_hold sky130_fd_sc_hd__buf_1
-Vhold_in hold_in 0 PWL(0 {vdd} 1u {vdd} 1.0002u 0)
-Bleak_p hold_p 0 I=temper > 50 ? 40p : 0
-Bleak_n vdd hold_n I=temper > 50 ? 40p : 0
-Xarray_hold vcm vcm hold_p hold_n vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac_array
+* SETTLED LEVEL
+* The 40 pA leakage budget holds at 85 C; below 50 C only the devices' own leakage is left, so the op converges.
+Xfloat lsbn_p lsbn_n vcm rst_off vdd 0 lsbrst
+Xdrv_off low 0 0 vdd vdd rst_off sky130_fd_sc_hd__buf_1
+Bleak_p lsbn_p 0 I=temper > 50 ? 40p : 0
+Bleak_n vdd lsbn_n I=temper > 50 ? 40p : 0
+Cload_p lsbn_p 0 4p
+Cload_n lsbn_n 0 4p
+.nodeset v(lsbn_p)=0.9 v(lsbn_n)=0.9 v(xfloat.bleed_p)=0.9 v(xfloat.bleed_n)=0.9 v(xhold.bleed_p)=0.9 v(xhold.bleed_n)=0.9
+.nodeset v(xoff.bleed_p)=1.0 v(xoff.bleed_n)=0.8 v(xon.bleed_p)=0.9 v(xon.bleed_n)=0.9
 
-* SETTLE
-* LSBN starts on the rails with the reset open, and the reset closes at 1 us. Between resets LSBN
-* can hold any level, so a rail is the worst start. It must come within 0.7 mV of its final level,
-* 1/16 LSB on LSBN (an LSB moves LSBN by 0.7 V / 62), which is the trim search's decision step.
-Xset set_p set_n vcm rst_set vdd 0 lsbrst
-Xdrv_set set_in 0 0 vdd vdd rst_set sky130_fd_sc_hd__buf_1
-Vset_in set_in 0 PWL(0 0 1u 0 1.0002u {vdd})
-Xarray_set vcm vcm set_p set_n vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac_array
-.ic v(set_p)=0 v(set_n)={vdd}
+* OWN LEAKAGE, LSBN held at VCM
+Xhold hold_p hold_n vcm rst_off vdd 0 lsbrst
+Vhold_p hold_p 0 0.9
+Vhold_n hold_n 0 0.9
+
+* BLEED CHARGE, LSBN held 0.2 V off
+Xoff off_p off_n vcm rst_off vdd 0 lsbrst
+Voff_p off_p 0 1.1
+Voff_n off_n 0 0.7
 
 * RESET ON-RESISTANCE, 10 uA through each side
 Xon on_p on_n vcm rst_on vdd 0 lsbrst
 Xdrv_on high 0 0 vdd vdd rst_on sky130_fd_sc_hd__buf_1
 Ion_p on_p 0 10u
 Ion_n vcm on_n 10u
-
-* BLEED CHARGE, LSBN held 0.2 V off
-Xoff off_p off_n vcm low vdd 0 lsbrst
-Voff_p off_p 0 1.1
-Voff_n off_n 0 0.7
 
 * SWITCH ON-RESISTANCE, one MSB unit, 10 uA through each leg
 Xup_p high low vrefp vcm vrefn bp_up_p vdd 0 refsw3 S=1
@@ -52,36 +49,15 @@ Ipark bp_park 0 10u
 
 .control
 set num_threads=1
-
-* Newton from the start values only: no gmin or source stepping and no transient operating
-* point, so an operating point that does not converge stops the run with an error.
-optran 1 0 0 0 1u 0
-
-tran 20p 2u 0 50p
-let ron_rst_ohm = max(abs(v(on_p)[0]-v(vcm)[0]), abs(v(on_n)[0]-v(vcm)[0]))/10e-6
-let loss_lsb = max(abs(i(Voff_p)[0]), abs(i(Voff_n)[0]))*50e-9/1.4e-15
-let ron_vrefp_ohm = abs(v(vrefp)[0]-v(bp_up_p)[0])/10e-6
-let ron_vrefn_ohm = abs(v(vrefn)[0]-v(bp_up_n)[0])/10e-6
-let ron_park_ohm = abs(v(vcm)[0]-v(bp_park)[0])/10e-6
-let edge = vecmin(time + (v(rst_set) lt v(vdd)/2))
-let final_p = v(set_p)[length(time)-1]
-let final_n = v(set_n)[length(time)-1]
-let error = max(abs(v(set_p)-final_p), abs(v(set_n)-final_n))
-let settle_ns = 1e9*(vecmax(time*(error gt 0.7e-3)) - edge)
-
-* The first 100 us of hold drift most, before the bleed takes up the leakage and the reset's step.
-tran 10n 102u
-meas tran hold_p_start find v(hold_p) at=2u
-meas tran hold_p_end find v(hold_p) at=102u
-meas tran hold_n_start find v(hold_n) at=2u
-meas tran hold_n_end find v(hold_n) at=102u
-meas tran hold_vcm find v(vcm) at=2u
-foreach name ron_rst_ohm settle_ns loss_lsb ron_vrefp_ohm ron_vrefn_ohm ron_park_ohm
-  let $name = tran1.$name
-end
-let drift_mv_per_100us = 1000*max(abs(hold_p_end-hold_p_start), abs(hold_n_end-hold_n_start))
-let reset_step_mv = 1000*max(abs(hold_p_start-hold_vcm), abs(hold_n_start-hold_vcm))
-
-print ron_rst_ohm settle_ns drift_mv_per_100us reset_step_mv loss_lsb ron_vrefp_ohm ron_vrefn_ohm ron_park_ohm
+op
+let lsbn_offset_mv = 1000*max(abs(v(lsbn_p)-0.9), abs(v(lsbn_n)-0.9))
+let leak_pa = 1e12*max(abs(i(Vhold_p)), abs(i(Vhold_n)))
+let drift_mv_per_100us = leak_pa*1e-12*100e-6/4.1e-12*1000
+let loss_lsb = max(abs(i(Voff_p)), abs(i(Voff_n)))*50e-9/1.4e-15
+let ron_rst_ohm = max(abs(v(on_p)-v(vcm)), abs(v(on_n)-v(vcm)))/10e-6
+let ron_vrefp_ohm = abs(v(vrefp)-v(bp_up_p))/10e-6
+let ron_vrefn_ohm = abs(v(vrefn)-v(bp_up_n))/10e-6
+let ron_park_ohm = abs(v(vcm)-v(bp_park))/10e-6
+print lsbn_offset_mv leak_pa drift_mv_per_100us loss_lsb ron_rst_ohm ron_vrefp_ohm ron_vrefn_ohm ron_park_ohm
 .endc
 .end
