@@ -244,13 +244,11 @@ blocks on the schematic, from the runs named in the README's table of results.
    * - E3
      - lsbrst's operating point failed at ss and its bench had no row.
      - serious
-     - LSBN settled by a transient from an operating point with every fallback turned off, so a
-       failed operating point stops the run. Reset gates widened to 9 and 16 um and the bleed to
-       16 devices. Rows of the project's own: drift at most 1 mV per 100 us and the reset within
-       50 ns (one park) from a rail to 1/16 LSB on LSBN.
-     - lsbrst bench at tt, ss and ff (lsbn_drift, lsbn_reset_settle) and at the three crossed
-       corners, where the drift misses at 1.62 V, 85 C (1.668 and 1.201 mV, listed, three
-       attempts in the design notes).
+     - Built, then taken out again: a transient-settled bench with every fallback off, wider
+       reset gates and a 16-device bleed met drift and settling rows at tt, ss and ff but not the
+       drift at 1.62 V, 85 C, and its 8 fF on LSBN took step_model at tt past 0.1% (design notes,
+       LSBN reset).
+     - Listed in signoff/pending.
    * - E4
      - Levels 1 to 16 took the inner MSB rows, whose units carry 167 aF more wiring, and the
        wiring built an INL bow of 0.33 LSB.

@@ -43,8 +43,8 @@ specification that are not met or not built yet stand in signoff/pending, which 
 
 That run did not pass. Its three trim seeds were stopped by signoff at the bench's 75 minutes, so
 msb_dnl has no figure from it, and it held the compression over 16 to 512 LSB, which was taken out
-again afterwards for CI's time: the cancel, model_match and model_inl figures below were made with
-that compression, and the committed macro fits (1 - k n^2) on 16 to 128 LSB. The linearity runs
+again afterwards for CI's time, and LSBN's new reset, taken out again because it took step_model
+at tt past 0.1% (0.1005% in a fresh clone of 59dc6c7): the figures below were made with both, and the committed macro fits (1 - k n^2) on 16 to 128 LSB. The linearity runs
 and model_match at ff had not finished when this was written. The last green CI run is at 2fad7cf,
 before the plate drivers (cancel 63.8 / 58.6 / 59.3 dB, msb_dnl 0.105, 0.130 and 0.075 LSB on the
 three seeds).
@@ -59,8 +59,6 @@ three seeds).
 | msb_lsb_ratio (array) | <= 1 % | +0.23 | +0.20 | +0.37 | 398 s |
 | d, clock to charge centroid (array), through the plate drivers | | 1.59 ns | 3.06 ns | 1.10 ns | (same run) |
 | plate_launch_spread (drivers), 84 lines at 50% | <= 0.1 ns | 0.035 | **0.138** | 0.039 | 191 s |
-| lsbn_drift (lsbrst), per 100 us, 40 pA above 50 C | <= 1 mV | 0.0004 | 0.0043 | 0.664 | about 3 minutes |
-| lsbn_reset_settle (lsbrst), rail to 0.7 mV | <= 50 ns | 13.3 | 40.0 | 8.1 | (same run) |
 | power (power), with the plate drivers | <= 6 mW | 3.97 | | | 674 s |
 | cancel_typ, cancel, cancel_50 (cancel) | >= 46 dB tt, >= 40 dB, 50 dB stretch | 62.8 | 57.2 | 58.3 | 3231 s |
 | model_gain (model_match), the model's own TIA | <= 0.3 % | 0.099 | 0.127 | not finished | 3082 s |
@@ -73,8 +71,7 @@ three seeds).
 | logic_bench, logic_reset (logic) | 0, 0 | 0, 0 | | | 3 s |
 | flow_violations, flow_setup, flow_hold (flow), slow and fast with 5% derate | 0, >= 0, >= 0 ns | 0, 0.191, 0.118 | | | 938 s |
 
-charge_loss_typ, charge_loss, step_model, switch_match, plate_launch_spread, lsbn_drift and
-lsbn_reset_settle are rows of the project's own (the plan's budgets), not the specification's.
+charge_loss_typ, charge_loss, step_model, switch_match and plate_launch_spread are rows of the project's own (the plan's budgets), not the specification's.
 The cancel bench's tone is 3.59, 4.11 and 3.11 uA per side at tt, ss and ff (781.25 kHz, 5 cycles in
 128 periods, codes at 20 MS/s within 10 to 1013), and it also prints the depth on a window 2 ns
 later (62.79, 57.16 and 58.36 dB), the other bins up to 10 MHz together (-44.5, -44.4 and
@@ -87,9 +84,8 @@ of one bench at tt under CI's load, as the command benches print it (cpu_s).
 The array alone (signoff/cdac_array.toml: KLayout and Magic DRC, LVS against the xschem netlist,
 extraction) holds one MSB unit to 32 LSBs within 0.25% at every corner: -0.11, -0.10 and -0.00%
 at tt, ss and ff (P side; N side +0.05, +0.03 and +0.18%). Its layout is
-doc/cdac_array_layout.png. In the macro the LSBN reset's wider gates and bleed add about 8 fF to
-LSBN, so the array bench's ratio reads +0.20 to +0.37%, inside the specification's 1%. The dummy
-has not been resized for it.
+doc/cdac_array_layout.png. In that run the LSBN reset's wider gates and bleed, since taken out,
+added about 8 fF to LSBN, and the array bench's ratio read +0.20 to +0.37%.
 
 The crossings configuration (signoff/crossings.toml) holds the amplifier, the switches and LSBN's
 reset at the corners that the specification's ranges allow beside the locked ones, at the
@@ -104,11 +100,9 @@ specification's limits and the project's own, from the same CI run:
 | cross_settle | <= 45 ns | 27.4 | 27.3 | 43.0 |
 | cross_out_cm | within 30 mV | -21.3 | -24.9 | -0.5 |
 | cross_switch_match | <= 10 % | 3.97 | 2.06 | 2.06 |
-| cross_lsbn_drift, per 100 us | <= 1 mV | 0.005 | **1.668** | **1.201** |
-| cross_lsbn_reset_settle, rail to 0.7 mV | <= 50 ns | 30.5 | 13.9 | 18.2 |
 
-The drift misses at both hot corners at 1.62 V and stands in signoff/pending, so the crossings end
-SIGNOFF OPEN (design notes, LSBN reset).
+That run also held LSBN's new reset and its rows, which were taken out again afterwards (design
+notes, LSBN reset): its drift read 0.005, 1.668 and 1.201 mV per 100 us there, missing at 1.62 V.
 
 ## Running it
 

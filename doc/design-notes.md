@@ -122,6 +122,12 @@ figure says that it is from the extracted array.
 
 ## LSBN reset
 
+Everything in this section was built and merged, then taken out again at the end of the round:
+with it, the linearity bench at tt read step_model 0.1005% against its 0.1% and the 128-LSB loss
+0.229% (fresh clone of 59dc6c7), and with only this reset taken out 0.0453% and 0.165% (the
+thermometer's new order alone taken out gave 0.0752%). The bench and the leaf are as before, and
+lsbrst-ss stays in signoff/pending.
+
 Figures in this section are from the lsbrst bench (`signoff sim signoff/hebsplit.toml lsbrst`, and
 signoff/crossings.toml for the crossed corners), on the schematic with the extracted array as LSBN's
 load.
