@@ -15,7 +15,7 @@ layout (capacitance only) and the other blocks on the schematic, from the runs l
 From the clean-clone CI run at commit 2fad7cf, on transistors with the capacitor array extracted
 and the other blocks on the schematic, except the model rows (the real-number model over 200
 mismatch draws at tt) and the logic rows (Icarus and the stock OpenROAD flow). The plate drivers
-on transistors, the LSBN reset's new sizes and the thermometer's new order came after that run,
+on transistors and the thermometer's new order came after that run,
 and the README gives what a later run of them showed.
 
 | Figure | Limit | tt | ss | ff |
@@ -40,7 +40,7 @@ DNL and INL, and layout/plot_layout.py the layout from its GDS. Every simulation
 at commit a315ec1 on transistors, with the capacitor array extracted from its layout (capacitance
 only) and the other blocks on the schematic, except the DNL and INL, which come from the model.
 Each run gave its rows of the results of that time again (cancellation 63.849 dB and settling
-33.389 ns at tt). The pictures were not redrawn after the plate drivers, the LSBN reset and the
+33.389 ns at tt). The pictures were not redrawn after the plate drivers, and the
 thermometer's new order went in, so their figures are those of
 a315ec1, not of the results above. The model's INL before trim, in particular, fell from the
 0.461 LSB drawn to the figure in the results.
