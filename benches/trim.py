@@ -1,4 +1,4 @@
-"""Production trim of one mismatch sample and its recheck, in one ngspice run.
+"""Production trim of one mismatch sample and its check in normal mode, in one ngspice run.
 
 python3 benches/trim.py                    under signoff (its corner and seed)
 python3 benches/trim.py --seed 7 --out F   stand-alone at tt, writing the words to F
@@ -19,6 +19,7 @@ import bench
 import measure
 
 LEAD = 4      # the first two codes fall in the reset synchroniser
+NULLS = 2     # normal mode at a held code before a pass
 ENTRY = 2     # trim mode at a held code: the second period is the first null step
 HOLD = 1
 LOADING = 3   # the shell finds the file at a falling edge, then writes one word a period
@@ -33,27 +34,30 @@ RESET_LEVEL = 1e-9    # before the rising edge, while Cf is still held in reset
 class Timeline:
     """Codes and trim mode of every period, and where each pass starts.
 
-    The trim pass and the recheck run in trim mode, each after two null steps at code 31. The
-    normal-mode pass between them is the cross-check; it runs while the shell writes the words,
-    which land one a period ahead of the level that uses them.
+    The normal-mode pass reads the untrimmed array as it runs, and the trim-mode pass after it
+    reads the same transitions as production does, from the charge held on Cf. Each starts after
+    two null steps at code 31, and the trim mode is entered from code 31 in normal mode, because
+    the step down from 992 with Rf out would leave its charge in the first null step. ngspice stops after them while both readouts' words are worked
+    out, and the normal-mode pass with the words loaded gives the row. The shell writes the words
+    one a period, each ahead of the level that uses it.
     """
 
     def __init__(self):
         idle = SEQUENCE[0]
         self.codes = [idle] * LEAD
         self.mode = [0] * LEAD
-        self.codes += [idle] * ENTRY + SEQUENCE
-        self.mode += [1] * (ENTRY + len(SEQUENCE))
-        self.first = LEAD + ENTRY
+        self.codes += [idle] * NULLS + SEQUENCE
+        self.mode += [0] * (NULLS + len(SEQUENCE))
+        self.raw = LEAD + NULLS
+        self.codes += [idle] * SETTLE + [idle] * ENTRY + SEQUENCE
+        self.mode += [0] * SETTLE + [1] * (ENTRY + len(SEQUENCE))
+        self.first = len(self.codes) - len(SEQUENCE)
         self.codes += [idle] * HOLD
         self.mode += [0] * HOLD
         self.stop = len(self.codes)
         self.codes += [idle] * LOADING + SEQUENCE + [idle] * SETTLE
         self.mode += [0] * (LOADING + len(SEQUENCE) + SETTLE)
         self.check = self.stop + LOADING
-        self.codes += [idle] * ENTRY + SEQUENCE + [idle]
-        self.mode += [1] * (ENTRY + len(SEQUENCE) + 1)
-        self.recheck = len(self.codes) - len(SEQUENCE) - 1
 
 
 def step_edges(first):
@@ -62,7 +66,7 @@ def step_edges(first):
 
 
 def null_edges(first):
-    """Edges of the two periods before a trim-mode pass, where the code does not change."""
+    """Edges of the two periods before a pass, where the code does not change."""
     return np.array([bench.edge_time(bench.RESET_PERIODS + first - 1 + k) for k in range(2)])
 
 
@@ -95,44 +99,72 @@ def held_steps(time, output, edges, nulls):
     return steps - np.mean(sampled_steps(time, output, nulls))
 
 
-def integrated_steps(time, output, edges):
-    """Each step as charge: the output, less its level before the edge, over one period."""
-    result = []
-    for edge in edges:
-        grid = np.linspace(edge, edge + bench.PERIOD, 4001)
-        baseline = _level(time, output, edge - 1e-9)
-        result.append(np.trapezoid(_level(time, output, grid) - baseline, grid))
-    return np.array(result)
+def integrated_steps(time, output, edges, nulls):
+    """Each step as the output's area over its period, less the mean area of the null periods.
+
+    In normal mode the output returns to its offset within the period, so the area is the
+    charge through Rf. The null periods carry the same offset and clock feedthrough.
+    """
+    if len(nulls) == 0:
+        raise measure.MeasureError("no null step to subtract")
+    areas, _ = measure.step_charges(time, output, np.concatenate((nulls, edges)), bench.PERIOD)
+    return areas[len(nulls):] - np.mean(areas[:len(nulls)])
 
 
-def pass_steps(path, first):
-    time, output = differential(path)
+def normal_steps(time, output, first):
+    return integrated_steps(time, output, step_edges(first), null_edges(first))
+
+
+def pass_steps(time, output, first):
     return held_steps(time, output, step_edges(first), null_edges(first))
 
 
+def sequence_inl(steps):
+    """Worst INL over the codes of the sequence, end points at codes 31 and 992."""
+    steps = np.asarray(steps, dtype=float)
+    levels = np.concatenate(([0.0], np.cumsum(steps)))
+    codes = np.array(SEQUENCE, dtype=float) - SEQUENCE[0]
+    lsb = levels[-1] / codes[-1]
+    if lsb == 0:
+        raise measure.MeasureError("the steps add up to zero")
+    return float(np.max(np.abs(levels / lsb - codes)))
+
+
 # WORDS, WHILE NGSPICE IS STOPPED
+# Both readouts give words; the normal-mode one is loaded, since it reads the charge that the
+# amplifier passes in use (design notes, Production trim).
 
 def words(folder):
     folder = pathlib.Path(folder)
-    steps = pass_steps(folder / "part1.txt", Timeline().first)
-    errors = measure.transition_errors(steps)
-    found = measure.trim_words(errors)
+    plan = Timeline()
+    time, output = differential(folder / "part1.txt")
+    normal = normal_steps(time, output, plan.raw)
+    held = pass_steps(time, output, plan.first)
+    normal_errors = measure.transition_errors(normal)
+    held_errors = measure.transition_errors(held)
+    found = measure.trim_words(normal_errors)
     measure.write_hex(folder / "trim_words.hex", found)
     (folder / "trim_words.json").write_text(json.dumps(
-        {"steps_v": steps.tolist(), "errors_lsb": errors.tolist(), "words": found.tolist()}))
+        {"normal_steps": normal.tolist(), "normal_errors_lsb": normal_errors.tolist(),
+         "held_steps_v": held.tolist(), "held_errors_lsb": held_errors.tolist(),
+         "words": found.tolist(), "trim_mode_words": measure.trim_words(held_errors).tolist()}))
 
 
 def read_words(folder):
-    """Words that the stopped run wrote, checked against their hex file."""
+    """Both readouts' words that the stopped run wrote, the loaded ones checked against their hex file."""
     folder = pathlib.Path(folder)
     try:
-        found = json.loads((folder / "trim_words.json").read_text())["words"]
+        stored = json.loads((folder / "trim_words.json").read_text())
+        found, other = stored["words"], stored["trim_mode_words"]
         written = [int(line, 16) for line in (folder / "trim_words.hex").read_text().split()]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise bench.BenchError(f"the words were not computed while ngspice was stopped: {error}") from error
-    if len(found) != 31 or found != written or any(not 0 <= word <= 63 for word in found):
-        raise bench.BenchError("the word files disagree or do not hold 31 six-bit words")
-    return found
+    for words_found in (found, other):
+        if len(words_found) != 31 or any(not 0 <= word <= 63 for word in words_found):
+            raise bench.BenchError("the word files do not hold 31 six-bit words")
+    if found != written:
+        raise bench.BenchError("the loaded words disagree with their hex file")
+    return found, other
 
 
 # WHOLE RUN
@@ -173,24 +205,33 @@ def run(corner, out=None):
                f"shell {sys.executable} {bench.ROOT / 'benches' / 'trim.py'} words {corner.folder}\n"
                "delete all\nresume\n"
                "wrdata out.txt v(outp) v(outn)\nquit\n")
-    deck = bench.macro_deck(corner, "production trim and recheck", plan.codes, total, control=control,
+    deck = bench.macro_deck(corner, "production trim and normal-mode check", plan.codes, total, control=control,
                             image=IMAGE, trim_mode=plan.mode)
     bench.run_deck(corner, "trim", deck)
-    found = read_words(corner.folder)
+    found, other = read_words(corner.folder)
 
     time, output = differential(corner.folder / "out.txt")
-    before = measure.transition_dnl(held_steps(time, output, step_edges(plan.first), null_edges(plan.first)))
-    check = measure.transition_dnl(integrated_steps(time, output, step_edges(plan.check)))
-    after = measure.transition_dnl(held_steps(time, output, step_edges(plan.recheck), null_edges(plan.recheck)))
+    raw = normal_steps(time, output, plan.raw)
+    held = pass_steps(time, output, plan.first)
+    after = normal_steps(time, output, plan.check)
     if out:
         shutil.copy(corner.folder / "trim_words.hex", out)
 
+    print("words: " + " ".join(str(word) for word in found), file=sys.stderr)
+    print("trim-mode words: " + " ".join(str(word) for word in other), file=sys.stderr)
     print(f"words_min = {min(found)}")
     print(f"words_max = {max(found)}")
     print(f"saturated = {sum(word in (0, 63) for word in found)}")
-    print(f"raw_dnl_lsb = {abs(measure.worst(before)):.4f}")
-    print(f"integral_dnl_lsb = {abs(measure.worst(check)):.4f}")
-    print(f"msb_dnl_lsb = {abs(measure.worst(after)):.4f}")
+    print(f"trim_mode_words_min = {min(other)}")
+    print(f"trim_mode_words_max = {max(other)}")
+    print(f"readout_word_change = {max(abs(a - b) for a, b in zip(found, other))}")
+    print(f"readout_error_change_lsb = "
+          f"{np.max(np.abs(measure.transition_errors(raw) - measure.transition_errors(held))):.4f}")
+    print(f"raw_dnl_lsb = {abs(measure.worst(measure.transition_dnl(raw))):.4f}")
+    print(f"trim_mode_dnl_lsb = {abs(measure.worst(measure.transition_dnl(held))):.4f}")
+    print(f"inl_before_lsb = {sequence_inl(raw):.4f}")
+    print(f"inl_after_lsb = {sequence_inl(after):.4f}")
+    print(f"msb_dnl_lsb = {abs(measure.worst(measure.transition_dnl(after))):.4f}")
     bench.print_cpu()
 
 

@@ -58,8 +58,9 @@ blocks on the schematic, from the runs named in the README's table of results.
        held at 32 while the levels are measured.
      - tests/test_measure.py (mean taken out, saturation both ways). `make model-inl-offsets`
        (model, 200 draws at tt): no word saturates with LSBN's total 1% low or high or the bridge
-       3 sigma off, and every row holds within +-0.5%. With LSBN 1% high the DNL after trim is
-       0.547 LSB against 0.5, listed (design notes, Model linearity).
+       3 sigma off. On the block run of the plate drivers and the alternating thermometer the
+       DNL after trim is at most 0.455 LSB over every case, LSBN 1% low or high included; the run
+       before them read 0.547 LSB at LSBN 1% high (design notes, Model linearity).
    * - R6
      - MIM corners scale the parts of LSBN apart, so the ratio leaves 1% at a corner.
      - serious

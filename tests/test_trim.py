@@ -46,6 +46,31 @@ def rule(errors):
     return words
 
 
+AREA = -2.2e-12     # normal-mode output area of one LSB, V s
+FEEDTHROUGH = 0.05e-12  # area that every period carries, step or not
+
+
+def normal_pass(steps, first, offset=RESET, feedthrough=FEEDTHROUGH):
+    """Normal-mode output: the offset, and after each edge a 10 ns pulse of the step's area."""
+    edges = np.concatenate((trim.null_edges(first), trim.step_edges(first)))
+    areas = np.concatenate(([0.0, 0.0], steps)) + feedthrough
+    time, output = [edges[0] - 20e-9], [offset]
+    for edge, area in zip(edges, areas):
+        time += [edge + 1e-9, edge + 2e-9, edge + 11e-9, edge + 12e-9]
+        output += [offset, offset + area / 10e-9, offset + area / 10e-9, offset]
+    time.append(edges[-1] + trim.bench.PERIOD)
+    output.append(offset)
+    return np.array(time), np.array(output)
+
+
+def both_passes(normal_errors, held_errors):
+    """The part of the trim run before the stop: the normal-mode pass, then the trim-mode one."""
+    plan = trim.Timeline()
+    normal = normal_pass(sequence_steps(normal_errors) / LSB * AREA, plan.raw)
+    held = held_pass(sequence_steps(held_errors), plan.first)
+    return np.concatenate((normal[0], held[0])), np.concatenate((normal[1], held[1]))
+
+
 def write_wrdata(path, time, output):
     rows = np.column_stack((time, 0.9 + output / 2, time, 0.9 - output / 2))
     np.savetxt(path, rows)
@@ -117,15 +142,32 @@ def test_ratio_error_is_a_segment_gain_not_a_ramp():
 # READOUT
 
 def test_words_are_read_from_the_stopped_run(tmp_path):
-    errors = np.zeros(31)
-    errors[[3, 17]] = [0.4, -0.6]
-    first = trim.Timeline().first
-    write_wrdata(tmp_path / "part1.txt", *held_pass(sequence_steps(errors), first))
+    normal_errors, held_errors = np.zeros(31), np.zeros(31)
+    normal_errors[[3, 17]] = [0.4, -0.6]
+    held_errors[[5, 20]] = [0.3, 0.5]
+    write_wrdata(tmp_path / "part1.txt", *both_passes(normal_errors, held_errors))
     trim.words(tmp_path)
-    assert trim.read_words(tmp_path) == rule(errors)
+    assert trim.read_words(tmp_path) == (rule(normal_errors), rule(held_errors))
     written = [int(line, 16) for line in (tmp_path / "trim_words.hex").read_text().split()]
-    assert written == rule(errors)
-    assert json.loads((tmp_path / "trim_words.json").read_text())["errors_lsb"] == pytest.approx(errors, abs=1e-6)
+    assert written == rule(normal_errors)
+    stored = json.loads((tmp_path / "trim_words.json").read_text())
+    assert stored["normal_errors_lsb"] == pytest.approx(normal_errors, abs=1e-6)
+    assert stored["held_errors_lsb"] == pytest.approx(held_errors, abs=1e-6)
+
+
+def test_normal_steps_lose_the_offset_and_the_feedthrough():
+    first = trim.Timeline().raw
+    steps = sequence_steps(np.zeros(31)) / LSB * AREA
+    time, output = normal_pass(steps, first, offset=7e-3, feedthrough=0.3e-12)
+    assert trim.normal_steps(time, output, first) == pytest.approx(steps, rel=1e-9)
+
+
+def test_sequence_inl_of_one_wide_transition():
+    errors = np.zeros(31)
+    errors[15] = 0.62
+    steps = sequence_steps(errors)
+    assert trim.sequence_inl(steps) == pytest.approx(0.62 * (1 - 16 / 31), rel=0.05)
+    assert trim.sequence_inl(sequence_steps(np.zeros(31))) == pytest.approx(0, abs=1e-9)
 
 
 def test_garbled_waveform_fails(tmp_path):
@@ -146,20 +188,27 @@ def test_missing_words_fail(tmp_path):
 
 def test_words_that_disagree_with_their_hex_fail(tmp_path):
     measure.write_hex(tmp_path / "trim_words.hex", [32] * 31)
-    (tmp_path / "trim_words.json").write_text(json.dumps({"words": [32] * 30 + [33]}))
+    (tmp_path / "trim_words.json").write_text(json.dumps({"words": [32] * 30 + [33], "trim_mode_words": [32] * 31}))
     with pytest.raises(bench.BenchError):
         trim.read_words(tmp_path)
 
 
 # TIMELINE
 
-def test_trim_passes_run_in_trim_mode_and_the_cross_check_does_not():
+def test_only_the_middle_pass_runs_in_trim_mode():
     plan = trim.Timeline()
-    for first in (plan.first, plan.recheck):
+    for first in (plan.raw, plan.first, plan.check):
         assert plan.codes[first - 2:first + len(trim.SEQUENCE)] == [31, 31] + trim.SEQUENCE
-        assert all(plan.mode[first - 2:first + len(trim.SEQUENCE)])
-    assert plan.codes[plan.check:plan.check + len(trim.SEQUENCE)] == trim.SEQUENCE
-    assert not any(plan.mode[plan.check - 1:plan.check + len(trim.SEQUENCE)])
+    assert all(plan.mode[plan.first - 2:plan.first + len(trim.SEQUENCE)])
+    for first in (plan.raw, plan.check):
+        assert not any(plan.mode[first - 2:first + len(trim.SEQUENCE)])
+    assert plan.raw + len(trim.SEQUENCE) < plan.first < plan.stop < plan.check
+
+
+def test_trim_mode_is_entered_from_code_31_in_normal_mode():
+    plan = trim.Timeline()
+    entry = plan.mode.index(1)
+    assert plan.codes[entry - 2:entry] == [31, 31] and plan.mode[entry - 2:entry] == [0, 0]
 
 
 def test_every_word_lands_before_its_level_is_stepped():
@@ -170,4 +219,4 @@ def test_every_word_lands_before_its_level_is_stepped():
     for level in range(1, 32):
         first_use = plan.check + trim.SEQUENCE.index(32 * level)
         assert landed[level] < first_use
-    assert max(landed.values()) < plan.recheck - trim.ENTRY
+    assert max(landed.values()) < len(plan.codes)

@@ -149,21 +149,25 @@ rising edge on, and the reference bounce of the step has died out long before th
 6. Take out the mean of the e_k, and accumulate: word[k] = 32 - round(8 x the sum over i <= k of
    (e_i - mean)), saturating at 0 and 63.
 7. Write the 31 words through the trim port (TRIM_ADDR k for level k).
-8. Recheck by running steps 1 to 4 again with the words applied. Here the LSB is the mean over
-   the whole sequence, the sum of all 61 steps over the 961 codes from 31 to 992, so each MSB
-   transition reads against the same LSB as in normal operation. The worst |DNL| of the 31
-   transitions is the figure held to 0.5 LSB.
+8. Check in normal mode (TRIM_MODE low) with the words applied: two periods at code 31, then the
+   same sequence. Integrate the differential output over each period and take off the mean of
+   the two null periods. Here the LSB is the mean over the whole sequence, the sum of all 61
+   steps over the 961 codes from 31 to 992, so each MSB transition reads against the same LSB
+   as in normal operation. The worst |DNL| of the 31 transitions is the figure held to 0.5 LSB.
 
 Each transition is sampled once per pass, and no passes are averaged. Cf's reset leaves about
 0.036 LSB rms of kT/C noise in each sample, which a tester can average away by repeating the
 sequence. ngspice's devices are silent in transient, so the bench sees none of it.
 
-The bench (`make trim`, and the trim bench that signoff runs) runs both trim-mode passes and, in
-between, the same sequence once in normal mode, whose output it integrates step by step as a
-cross-check (integral_dnl_lsb). The words do not go through the trim port there. The bench stops
-ngspice after the first pass, computes the words in Python, and a Verilog shell around the same
-controller (benches/trim_loader.sv) reads them from a file and drives the controller's own write
-port with them, one word a period, during the normal-mode pass. The macro's trim pins stay idle.
+The trim bench (`make trim`, and the trim bench that signoff runs) runs the sequence three times in
+one ngspice run: in normal mode with every word at 32, then in trim mode as in steps 1 to 5, and,
+after the words are loaded, in normal mode as in step 8. Both first passes give words by step 6.
+The normal-mode words are the ones loaded, since that readout is the charge the amplifier passes
+in use, and the bench prints the largest change between the two sets (readout_word_change),
+INL over the sequence before and after trim and the raw DNL of both readouts. ngspice is stopped
+while the words are worked out in Python, and a Verilog shell around the same controller
+(benches/trim_loader.sv) reads them from a file and drives the controller's own write port with
+them, one word a period. The macro's trim pins stay idle.
 
 `make trim SEED=7` runs this procedure on mismatch instance 7 in one ngspice run and writes the
 31 words to trim_seed7.hex, one hexadecimal word a line, level 1 first.

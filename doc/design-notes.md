@@ -588,10 +588,26 @@ tail of the error last leaves the 0.1% band, so a few uV move it by a time step 
   row's strap, not from the neighbouring rows: the coupling to the other side's top net is
   balanced to about 10 aF per unit. Tracks placed by column were tried in a scratch copy of the
   script and dropped, because the bow in the new order read 0.085 LSB with them.
-- The normal-mode integral of each step, kept as a cross-check, reads 0.1 to 0.3 LSB more DNL
-  than the held samples, rising over the levels. It subtracts a level read 1 ns before each
-  edge, which in the compression run carried a few uV of clock feedthrough into each window
-  (Charge linearity); whether that is the cause here was not checked.
+- The normal-mode integral of each step, kept as a cross-check, read 0.1 to 0.3 LSB more DNL
+  than the held samples, rising over the levels. It subtracted one sample of the output 1 ns
+  before each edge from the whole period. In normal mode the 31-LSB bank step still rings at 3 to
+  6 uV there, with alternating sign from step to step, and 5 uV over 50 ns is 0.03 LSB of area.
+  Reworked offline on the trim run of mismatch seed 7 (before the plate drivers), an integral
+  less the mean area of two null periods agrees with the trim-mode recheck of the same words
+  without a trend over the levels (differences of 0.022 LSB rms, worst DNL 0.116 against 0.122
+  LSB), where the old integral drifted to +0.067 LSB at levels 24 to 29 and read 0.161 LSB. So
+  the two readouts differed mostly through the integral's baseline, not through the circuit.
+- msb_dnl is now judged in normal mode. The trim bench runs the sequence in normal mode with every
+  word at 32, then in trim mode, stops, works out both readouts' words, loads the normal-mode
+  ones and runs the sequence once more in normal mode. Each normal-mode step is its output area
+  over the period less the mean area of two null periods, which carry the same offset and clock
+  feedthrough. The bench prints INL over the sequence before and after trim, the raw DNL of both
+  readouts and the largest change between their words (readout_word_change).
+- The first cut of that bench entered trim mode straight from code 992 of the normal-mode pass.
+  The 961-LSB step down, taken with Rf already out, left 2 mV in the first null step, and the
+  trim-mode transitions all read 0.45 LSB low (without mismatch, `make trim-nominal`). The words
+  were not affected, because the rule takes out the mean error. The trim mode is now entered from
+  two periods at code 31 in normal mode, as for the on-chip search.
 
 ## Model linearity
 
@@ -629,23 +645,24 @@ the block runs). `make model-inl` gives the same figures and doc/model_inl.png.
 ### Review case R5
 
 The same sweep with LSBN's total capacitance offset, and with both bridges moved by three of their
-own sigmas on top of their draws (`make model-inl-offsets`, 10.8 CPU minutes):
+own sigmas on top of their draws (`make model-inl-offsets`, 1029 CPU s on a loaded machine, on the
+block run of the plate drivers and the alternating thermometer):
 
 | Case | DNL after trim | INL after trim | INL before trim | Saturated words | Mean transition error |
 |---|---|---|---|---|---|
-| As drawn | 0.245 | 0.198 | 0.497 | 0 | +0.097 |
-| LSBN -1% | 0.368 | 0.281 | 0.565 | 0 | -0.224 |
-| LSBN -0.5% | 0.210 | 0.179 | 0.520 | 0 | -0.064 |
-| LSBN +0.5% | 0.398 | 0.337 | 0.572 | 0 | +0.257 |
-| LSBN +1% | 0.547 | 0.476 | 0.648 | 0 | +0.418 |
-| Bridge +3 sigma | 0.197 | 0.160 | 0.501 | 0 | +0.045 |
-| Bridge -3 sigma | 0.295 | 0.243 | 0.520 | 0 | +0.150 |
+| As drawn | 0.141 | 0.088 | 0.188 | 0 | +0.001 |
+| LSBN -1% | 0.455 | 0.369 | 0.422 | 0 | -0.320 |
+| LSBN -0.5% | 0.297 | 0.222 | 0.296 | 0 | -0.160 |
+| LSBN +0.5% | 0.295 | 0.228 | 0.284 | 0 | +0.161 |
+| LSBN +1% | 0.447 | 0.366 | 0.391 | 0 | +0.321 |
+| Bridge +3 sigma | 0.191 | 0.123 | 0.221 | 0 | -0.052 |
+| Bridge -3 sigma | 0.192 | 0.134 | 0.216 | 0 | +0.053 |
 
 Figures are in LSB, from the model, worst of 200 draws. No word saturates in any case, and the
-words stay between 28 and 32, so the ratio error no longer builds a ramp in the words. At LSBN +1%
-the DNL after trim misses the specification's 0.5 LSB (0.547 LSB), because the rule leaves the mean
-transition error in place and the offset adds to the +0.097 LSB that the array has already.
-Within 0.5% either way every row is met, and the plan holds LSBN to 0.25% after the dummy resize.
+words stay between 31 and 33. The rule leaves the mean transition error in place, so an offset of
+LSBN moves the DNL after trim by about 0.3 LSB per percent either way. The array as drawn now sits
+at +0.001 LSB of mean error, where the run before the plate drivers and the new thermometer order
+read +0.097 LSB and LSBN +1% missed at 0.547 LSB. Every case of the sweep now meets 0.5 LSB.
 
 ## The model's TIA
 
@@ -738,3 +755,14 @@ mixer section of the macro testbench.
   whose drivers the routed delays already hold. The clean-clone CI run at 2fad7cf took 2476 s
   (41 minutes): cancel 1177 s, model_match 1124 s and trim 1714 to 1734 s at tt, the array's
   block run 125 s against 327 s.
+- The landed CI run after the plate drivers took 6350 s (106 minutes). In the clean-clone run at
+  0596096 the cancel transient spent 254 time points a period, 190 of them in the 3 ns after the
+  rising clock edge, where the 84 lines launch. Each line's bridge starts its ramp at its own
+  routed arrival, a few ps from its neighbours, so we suspected the bridges' breakpoints. With
+  every arrival rounded to 10 ps and every bridge slew to 20 ps (scratch copy of the cancel
+  bench's block run at tt, idle machine), the run took 4018 time points against 4191 and 188 CPU s
+  against 196. The steps there are 1 to 10 ps long for most of the plates' transition, which is
+  the truncation error of the switching devices at reltol 1e-4 and trtol 1, not the breakpoints.
+  The rounding was not kept. Subcircuit and parameter expansion takes 94 s of every macro deck
+  (idle machine). A profile puts 45% of it in string compares inside ngspice, which the decks
+  cannot change.
