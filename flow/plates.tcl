@@ -2,11 +2,14 @@
 # Every UP and DN port leaves its own dfrtp_1 through a NAND2, whose other input is tied high, and
 # an inverter. The NAND's series NMOS slows the port's rising edge about as much as the flop's Q
 # falls later than it rises, at every corner, so both edges of a line leave together. The sizes
-# follow the set_load of each port, by the refsw3 size S that it drives (see the SDC), so that
-# every line has about the same clock-to-output.
+# are chosen so that every line has about the same clock-to-output both in Liberty and on the
+# kit's transistors (the drivers bench), which disagree by more than the lines' budget at ss.
+# Only the two heaviest loads differ from the default pair. LSB bit 3 (S = 8) takes nand2_1 and
+# inv_4: the light NAND lets its flop's Q leave early, and the small inverter into the S = 8 gate
+# brings the line back among the others in both views. With a nand2_8, Liberty times that line
+# late by more than the budget.
 proc plate_cells {k} {
-  set cells [dict create 33 {nand2_8 inv_12} 34 {nand2_2 inv_12} 35 {nand2_4 inv_16} \
-                         40 {nand2_8 inv_12} 41 {nand2_8 inv_12}]
+  set cells [dict create 34 {nand2_1 inv_4} 35 {nand2_4 inv_16}]
   if {[dict exists $cells $k]} {
     return [dict get $cells $k]
   }

@@ -132,11 +132,10 @@ alaunch_cf_rst q_cf_rst l_cf_rst launch_cf_rst
 * PLATE DRIVERS
 * Each UP and DN line leaves its flop through a NAND2, its other input tied high, and an inverter,
 * as transistors on the macro's supplies (spice/plate_drivers.spice), sized per line as in
-* flow/plates.tcl: MSB units, LSB bits 0 and 1 and trim bits 0 to 3 nand2_8 and inv_16, LSB bit 2
-* and trim bits 4 and 5 nand2_8 and inv_12, LSB bit 3 nand2_2 and inv_12, LSB bit 4 nand2_4 and
-* inv_16. Each line carries its routed wires as lumped capacitance: inner_up3 between the NAND and
-* the inverter, wire_up3 from the inverter to the pin. The wire across the array to the refsw3
-* inputs is in each refsw3 (10 fF an input).
+* flow/plates.tcl: LSB bit 3 nand2_1 and inv_4, LSB bit 4 nand2_4 and inv_16, every other line
+* nand2_8 and inv_16. Each line carries its routed wires as lumped capacitance: inner_up3 between
+* the NAND and the inverter, wire_up3 from the inverter to the pin. The wire across the array to
+* the refsw3 inputs is in each refsw3 (10 fF an input).
 aedge_up0 [ l_up0 ] [ a_up0 ] edge_up0
 xnand_up0 a_up0 VDD VSS VDD n_up0 plate_nand2_8
 xinv_up0 n_up0 VSS VDD UP0 plate_inv_16
@@ -304,12 +303,12 @@ cinner_up32 n_up32 VSS {inner_up32}
 cwire_up32 UP32 VSS {wire_up32}
 aedge_up33 [ l_up33 ] [ a_up33 ] edge_up33
 xnand_up33 a_up33 VDD VSS VDD n_up33 plate_nand2_8
-xinv_up33 n_up33 VSS VDD UP33 plate_inv_12
+xinv_up33 n_up33 VSS VDD UP33 plate_inv_16
 cinner_up33 n_up33 VSS {inner_up33}
 cwire_up33 UP33 VSS {wire_up33}
 aedge_up34 [ l_up34 ] [ a_up34 ] edge_up34
-xnand_up34 a_up34 VDD VSS VDD n_up34 plate_nand2_2
-xinv_up34 n_up34 VSS VDD UP34 plate_inv_12
+xnand_up34 a_up34 VDD VSS VDD n_up34 plate_nand2_1
+xinv_up34 n_up34 VSS VDD UP34 plate_inv_4
 cinner_up34 n_up34 VSS {inner_up34}
 cwire_up34 UP34 VSS {wire_up34}
 aedge_up35 [ l_up35 ] [ a_up35 ] edge_up35
@@ -339,12 +338,12 @@ cinner_up39 n_up39 VSS {inner_up39}
 cwire_up39 UP39 VSS {wire_up39}
 aedge_up40 [ l_up40 ] [ a_up40 ] edge_up40
 xnand_up40 a_up40 VDD VSS VDD n_up40 plate_nand2_8
-xinv_up40 n_up40 VSS VDD UP40 plate_inv_12
+xinv_up40 n_up40 VSS VDD UP40 plate_inv_16
 cinner_up40 n_up40 VSS {inner_up40}
 cwire_up40 UP40 VSS {wire_up40}
 aedge_up41 [ l_up41 ] [ a_up41 ] edge_up41
 xnand_up41 a_up41 VDD VSS VDD n_up41 plate_nand2_8
-xinv_up41 n_up41 VSS VDD UP41 plate_inv_12
+xinv_up41 n_up41 VSS VDD UP41 plate_inv_16
 cinner_up41 n_up41 VSS {inner_up41}
 cwire_up41 UP41 VSS {wire_up41}
 aedge_dn0 [ l_dn0 ] [ a_dn0 ] edge_dn0
@@ -514,12 +513,12 @@ cinner_dn32 n_dn32 VSS {inner_dn32}
 cwire_dn32 DN32 VSS {wire_dn32}
 aedge_dn33 [ l_dn33 ] [ a_dn33 ] edge_dn33
 xnand_dn33 a_dn33 VDD VSS VDD n_dn33 plate_nand2_8
-xinv_dn33 n_dn33 VSS VDD DN33 plate_inv_12
+xinv_dn33 n_dn33 VSS VDD DN33 plate_inv_16
 cinner_dn33 n_dn33 VSS {inner_dn33}
 cwire_dn33 DN33 VSS {wire_dn33}
 aedge_dn34 [ l_dn34 ] [ a_dn34 ] edge_dn34
-xnand_dn34 a_dn34 VDD VSS VDD n_dn34 plate_nand2_2
-xinv_dn34 n_dn34 VSS VDD DN34 plate_inv_12
+xnand_dn34 a_dn34 VDD VSS VDD n_dn34 plate_nand2_1
+xinv_dn34 n_dn34 VSS VDD DN34 plate_inv_4
 cinner_dn34 n_dn34 VSS {inner_dn34}
 cwire_dn34 DN34 VSS {wire_dn34}
 aedge_dn35 [ l_dn35 ] [ a_dn35 ] edge_dn35
@@ -549,12 +548,12 @@ cinner_dn39 n_dn39 VSS {inner_dn39}
 cwire_dn39 DN39 VSS {wire_dn39}
 aedge_dn40 [ l_dn40 ] [ a_dn40 ] edge_dn40
 xnand_dn40 a_dn40 VDD VSS VDD n_dn40 plate_nand2_8
-xinv_dn40 n_dn40 VSS VDD DN40 plate_inv_12
+xinv_dn40 n_dn40 VSS VDD DN40 plate_inv_16
 cinner_dn40 n_dn40 VSS {inner_dn40}
 cwire_dn40 DN40 VSS {wire_dn40}
 aedge_dn41 [ l_dn41 ] [ a_dn41 ] edge_dn41
 xnand_dn41 a_dn41 VDD VSS VDD n_dn41 plate_nand2_8
-xinv_dn41 n_dn41 VSS VDD DN41 plate_inv_12
+xinv_dn41 n_dn41 VSS VDD DN41 plate_inv_16
 cinner_dn41 n_dn41 VSS {inner_dn41}
 cwire_dn41 DN41 VSS {wire_dn41}
 

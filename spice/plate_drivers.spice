@@ -9,12 +9,12 @@
 
 * NAND2: two pull-ups in parallel, two pull-downs in series with A at the output (net a_27_47#
 * of the kit's cell is mid).
-.subckt plate_nand2_2 A B VGND VPWR Y
-xpa Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 mult=2 m=2
-xpb Y B VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 mult=2 m=2
-xna Y A mid VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 mult=2 m=2
-xnb mid B VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 mult=2 m=2
-.ends plate_nand2_2
+.subckt plate_nand2_1 A B VGND VPWR Y
+xpa Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 mult=1 m=1
+xpb Y B VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 mult=1 m=1
+xna Y A mid VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 mult=1 m=1
+xnb mid B VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 mult=1 m=1
+.ends plate_nand2_1
 
 .subckt plate_nand2_4 A B VGND VPWR Y
 xpa Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 mult=4 m=4
@@ -31,10 +31,10 @@ xnb mid B VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 mult=8 m=8
 .ends plate_nand2_8
 
 * INVERTER: one pull-up and one pull-down
-.subckt plate_inv_12 A VGND VPWR Y
-xp Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 mult=12 m=12
-xn Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 mult=12 m=12
-.ends plate_inv_12
+.subckt plate_inv_4 A VGND VPWR Y
+xp Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 mult=4 m=4
+xn Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 mult=4 m=4
+.ends plate_inv_4
 
 .subckt plate_inv_16 A VGND VPWR Y
 xp Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 mult=16 m=16
