@@ -232,8 +232,9 @@ blocks on the schematic, from the runs named in the README's table of results.
        inputs, slews and wires are a generated table (flow/plate_drivers.txt). The drivers add
        about 30% to every transient that holds the logic (trim 4601 against 3529 CPU s side by
        side). benches/logic_drive.sp is gone.
-     - drivers bench at every corner (row plate_launch_spread, 0.1 ns: 0.035, 0.138 and
-       0.039 ns at tt, ss and ff, unmet at ss and listed); array bench's d at every corner;
+     - drivers bench at every corner (row plate_launch_spread, 0.1 ns: 0.035, 0.092 and
+       0.055 ns at tt, ss and ff, after LSB bit 3 moved to nand2_1 and inv_4; the first sizes
+       read 0.138 ns at ss); array bench's d at every corner;
        model_match, cancel and power in the CI run (README).
    * - E2
      - msb_dnl is read by the trim-mode readout that set the words, which disagrees with the

@@ -119,8 +119,8 @@ One LSB is C/32 x 0.7 V, about 1.4 fC per side. The TIA's Rf x Cf is 3 ns at tt,
 step settles well within one clock period. The first stage compresses a large step slightly
 (about 0.1% at 128 LSB), and the model carries that as (1 - k n^2) with k measured at the corner.
 Every plate line leaves the controller through its own NAND and inverter, and the model takes one
-d for every plate. The lines cross 50% within 0.04 ns of each other at tt and ff and within 0.14 ns
-at ss (drivers bench).
+d for every plate. The lines cross 50% within 0.035, 0.092 and 0.055 ns of each other at tt, ss and
+ff (drivers bench).
 
 ## Park and reset
 

@@ -369,10 +369,13 @@ extract` or `signoff run signoff/cdac_array.toml`, C only).
 
   | Lines | Load | NAND, inverter |
   |---|---|---|
-  | MSB units, LSB bits 0 and 1, trim bits 0 to 3 (S <= 1, and S = 2) | 28 to 40 fF | nand2_8, inv_16 |
-  | LSB bit 2, trim bits 4 and 5 (S = 4, 2 and 4) | 40 and 56 fF | nand2_8, inv_12 |
-  | LSB bit 3 (S = 8) | 88 fF | nand2_2, inv_12 |
+  | MSB units, LSB bits 0 to 2, trim bits 0 to 5 (S = 1 to 4) | 28 to 56 fF | nand2_8, inv_16 |
+  | LSB bit 3 (S = 8) | 88 fF | nand2_1, inv_4 |
   | LSB bit 4 (S = 16) | 151 fF | nand2_4, inv_16 |
+
+  The first sizes (LSB bit 2 and trim bits 4 and 5 on inv_12, LSB bit 3 on nand2_2 and inv_12)
+  were balanced against Liberty alone; the two bullets after the table below tell why they
+  changed.
 
   Each line's flop, NAND, tie cell and inverter sit side by side in one row of a band under the
   top edge, four columns of 21 rows, with the line's pin above its column. They are placed before
@@ -443,8 +446,26 @@ extract` or `signoff run signoff/cdac_array.toml`, C only).
   with nand2_8 and inv_16 (the MSB line 2.343 and 2.305), so equal flop loads would close it on
   transistors. The timer would then time that line at 2.510 and 2.436 ns at the ss view against
   2.395 to 2.489 ns for the others, a spread of 0.115 ns (replace_cell on the routed database,
-  its parasitics as routed). Open: flow/plates.tcl's sizes are balanced against Liberty, and
-  Liberty and the ngspice models disagree by more than the budget at ss.
+  its parasitics as routed). Liberty and the ngspice models disagree by more than the budget at
+  ss, so sizes balanced against Liberty alone cannot hold.
+- We compared 28 pairs (nand2_1 to nand2_8 with inv_4 to inv_16 and clkinv_8 and clkinv_16) for
+  lines 31 to 41 in both views: on transistors in a scratch deck of the drivers bench's pieces,
+  which matched the bench within 3 ps, and in the routed timer with replace_cell at the tt, ss,
+  ff, 1.62 V ff, slow and fast views. The nand2_8 pairs balance the transistors but Liberty times
+  their rise late (0.120 to 0.154 ns at the ss view), the nand2_2 and nand2_4 pairs leave the rise
+  30 to 80 ps early on transistors, and no pair with an inverter of inv_8 or larger met every
+  view (best 0.108 ns, slow). LSB bit 3 now takes nand2_1 and inv_4: the light NAND lets its
+  flop's Q leave early in both views, and the small inverter into the S = 8 gate brings the line
+  back among the others. LSB bit 2 and trim bits 4 and 5 moved to the default pair, whose falls
+  were the timer's earliest at ss with inv_12. After `make flow` the drivers bench reads
+  launch_spread_ns 0.035, 0.092 and 0.055 ns at tt, ss and ff, and the flow bench 0.082 ns at
+  slow and 0.040 ns at fast. The timer's ss view, which the flow bench prints but does not gate,
+  reads 0.099 ns, and a reroute can move it by tens of ps.
+- LSB bit 3's edge at its refsw3 inputs is slower now, 306 ps rising and 105 ps falling (20 to
+  80%) at ss against 119 and 69 ps before (an MSB line is 55 and 27 ps). Its bottom plate still
+  moves ahead of an MSB unit's, and closer to it than before (50% at 2.68 and 3.45 ns against
+  2.82 and 3.50 ns for MSB unit 0, scratch deck at ss). The array bench at tt moved from d =
+  1.584 to 1.594 ns and its ratio from 0.026 to 0.030%.
 
 - The array bench (block run without mismatch) before and after, both on this tree's parent and
   this tree on the same machine (`signoff sim signoff/hebsplit.toml array --corner X`):
