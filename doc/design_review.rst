@@ -76,11 +76,15 @@ blocks on the schematic, from the runs named in the README's table of results.
      - Switch legs are S fingers of one width, so R_on x C matches within 4% from S = 1 to 16
        at every corner. The trim holds each step on Cf in trim mode and samples it 20 ns after
        the edge, so skew only moves the charge's arrival.
-     - refsw3 bench, row switch_match. trim bench on three mismatch seeds at tt (0.105, 0.130
-       and 0.075 LSB in the CI run). Open: `make -j2 trim-skew` on the extracted array trims the
-       array without mismatch to words 23 to 32 rather than 32 +- 1, and 100 ps on the LSB-bank
-       drivers moves words by up to 4 codes, from the layout's wiring gradient and the reference
-       bounce reaching the mixer (design notes, Production trim).
+     - refsw3 bench, row switch_match. trim bench on three mismatch seeds at tt (README).
+       `make -j2 trim-skew` on the alternating thermometer and the plate drivers: without
+       mismatch the words are 31 and 32 from both readouts, and 100 ps on the LSB-bank drivers
+       moves the trim-mode words by at most one code (the normal-mode words by two). These words
+       come from the first cut of the normal-mode bench, with the trim-mode readout reworked from
+       its waveforms on the second null step only (its entry left charge in the first); the
+       target was not run again after that fix and LSB bit 3's driver change (design notes,
+       Production trim). Before the thermometer change the words ran from 23 to 32 and moved by
+       up to 4 codes.
    * - R8
      - A long tail makes the trim run past the CI aim.
      - serious
@@ -240,9 +244,16 @@ blocks on the schematic, from the runs named in the README's table of results.
      - msb_dnl is read by the trim-mode readout that set the words, which disagrees with the
        normal-mode integral by up to 2 codes.
      - serious
-     - Not built yet. The trim bench prints the normal-mode cross-check beside the row
-       (integral_dnl_lsb).
-     - Listed in signoff/pending.
+     - The row reads a normal-mode pass with the words loaded: each step's output area over
+       the period less the mean area of two null periods. The old integral took one sample 1 ns
+       before each edge as its baseline, where the bank step still rings at 3 to 6 uV, and that
+       made most of the difference: reworked with null periods on the same waveforms it agrees
+       with the trim-mode recheck without a trend (0.022 LSB rms). The bench reads both
+       readouts before trim and loads the trim-mode words, which agree with the normal-mode
+       ones within one code without mismatch and move less with driver skew (R7), and it prints
+       INL before and after trim and the raw DNL of both.
+     - trim bench on the three seeds in CI (README); `make -j2 trim-skew` and the offline
+       rework of seed 7 (design notes, Production trim).
    * - E3
      - lsbrst's operating point failed at ss and its bench had no row.
      - serious

@@ -147,9 +147,9 @@ def test_words_are_read_from_the_stopped_run(tmp_path):
     held_errors[[5, 20]] = [0.3, 0.5]
     write_wrdata(tmp_path / "part1.txt", *both_passes(normal_errors, held_errors))
     trim.words(tmp_path)
-    assert trim.read_words(tmp_path) == (rule(normal_errors), rule(held_errors))
+    assert trim.read_words(tmp_path) == (rule(held_errors), rule(normal_errors))
     written = [int(line, 16) for line in (tmp_path / "trim_words.hex").read_text().split()]
-    assert written == rule(normal_errors)
+    assert written == rule(held_errors)
     stored = json.loads((tmp_path / "trim_words.json").read_text())
     assert stored["normal_errors_lsb"] == pytest.approx(normal_errors, abs=1e-6)
     assert stored["held_errors_lsb"] == pytest.approx(held_errors, abs=1e-6)
@@ -188,7 +188,7 @@ def test_missing_words_fail(tmp_path):
 
 def test_words_that_disagree_with_their_hex_fail(tmp_path):
     measure.write_hex(tmp_path / "trim_words.hex", [32] * 31)
-    (tmp_path / "trim_words.json").write_text(json.dumps({"words": [32] * 30 + [33], "trim_mode_words": [32] * 31}))
+    (tmp_path / "trim_words.json").write_text(json.dumps({"words": [32] * 30 + [33], "normal_mode_words": [32] * 31}))
     with pytest.raises(bench.BenchError):
         trim.read_words(tmp_path)
 

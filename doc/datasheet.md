@@ -161,10 +161,11 @@ sequence. ngspice's devices are silent in transient, so the bench sees none of i
 
 The trim bench (`make trim`, and the trim bench that signoff runs) runs the sequence three times in
 one ngspice run: in normal mode with every word at 32, then in trim mode as in steps 1 to 5, and,
-after the words are loaded, in normal mode as in step 8. Both first passes give words by step 6.
-The normal-mode words are the ones loaded, since that readout is the charge the amplifier passes
-in use, and the bench prints the largest change between the two sets (readout_word_change),
-INL over the sequence before and after trim and the raw DNL of both readouts. ngspice is stopped
+after the words are loaded, in normal mode as in step 8. Both first passes give words by step 6,
+and the trim-mode words are loaded, as in production. With their mean taken out, the two
+readouts' transition errors agree within 0.035 LSB, and without mismatch both sets of words are
+31 and 32. The bench prints the largest change between the two sets (readout_word_change), INL
+over the sequence before and after trim and the raw DNL of both readouts. ngspice is stopped
 while the words are worked out in Python, and a Verilog shell around the same controller
 (benches/trim_loader.sv) reads them from a file and drives the controller's own write port with
 them, one word a period. The macro's trim pins stay idle.

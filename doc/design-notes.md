@@ -619,16 +619,36 @@ tail of the error last leaves the 0.1% band, so a few uV move it by a time step 
   LSB), where the old integral drifted to +0.067 LSB at levels 24 to 29 and read 0.161 LSB. So
   the two readouts differed mostly through the integral's baseline, not through the circuit.
 - msb_dnl is now judged in normal mode. The trim bench runs the sequence in normal mode with every
-  word at 32, then in trim mode, stops, works out both readouts' words, loads the normal-mode
-  ones and runs the sequence once more in normal mode. Each normal-mode step is its output area
-  over the period less the mean area of two null periods, which carry the same offset and clock
+  word at 32, then in trim mode, stops, works out both readouts' words, loads the trim-mode ones
+  and runs the sequence once more in normal mode. Each normal-mode step is its output area over
+  the period less the mean area of two null periods, which carry the same offset and clock
   feedthrough. The bench prints INL over the sequence before and after trim, the raw DNL of both
-  readouts and the largest change between their words (readout_word_change).
+  readouts, the largest change between their words (readout_word_change) and between their
+  transition errors with the mean taken out (readout_error_change_lsb).
 - The first cut of that bench entered trim mode straight from code 992 of the normal-mode pass.
   The 961-LSB step down, taken with Rf already out, left 2 mV in the first null step, and the
   trim-mode transitions all read 0.45 LSB low (without mismatch, `make trim-nominal`). The words
   were not affected, because the rule takes out the mean error. The trim mode is now entered from
   two periods at code 31 in normal mode, as for the on-chip search.
+- Which readout sets the words was decided on `make -j2 trim-skew` with that first cut, which
+  loaded the normal-mode words (3662 and 3834 CPU s on a loaded machine, before LSB bit 3's
+  driver change). The trim-mode readout was reworked from the same waveforms with the second null
+  step only. With the mean taken out, the two readouts agree within 0.032 LSB a transition
+  without mismatch (0.015 LSB rms) and within 0.035 LSB with 100 ps on the LSB bank's drivers.
+  Both readouts' words are 32 +- 1 without mismatch (normal mode 31 and 32, trim mode 31 and
+  32). The skew moves the trim-mode words by one code at three levels, and the normal-mode words
+  by up to two codes (level 15), because the skew shifts every normal-mode area by about 0.017
+  LSB and the running sum sits near a rounding step at mid-scale. The trim-mode words are now the
+  ones loaded, as in production, and the row still reads the normal mode.
+- In those two runs the normal-mode DNL read 0.106 and 0.096 LSB before trim and 0.097 and 0.144
+  after, and INL 0.118 and 0.093 before and 0.105 and 0.174 after. The array without mismatch is
+  already inside the words' 1/8-LSB step, so a word that leaves 32 at one level adds +-0.125 LSB
+  to the transitions into and out of it. Each DNL after trim follows e_k less the mean plus the
+  change of word over 8 within 0.03 LSB.
+- A diagnostic copy with the mixer's 5 kOhm raised to 5 MOhm was meant to show whether the charge
+  lost into the mixer made the readouts differ. Without that resistor the summing node has no DC
+  path in trim mode, and its trim-mode readout was off by 12 LSB, so the run shows nothing about
+  the mixer. Its normal-mode readout gave words 31 to 33 and 0.079 LSB after trim.
 
 ## Model linearity
 
