@@ -640,6 +640,13 @@ tail of the error last leaves the 0.1% band, so a few uV move it by a time step 
   by up to two codes (level 15), because the skew shifts every normal-mode area by about 0.017
   LSB and the running sum sits near a rounding step at mid-scale. The trim-mode words are now the
   ones loaded, as in production, and the row still reads the normal mode.
+- With the entry from code 31 in normal mode, a run on mismatch seed 1 (`make trim SEED=1`,
+  stopped once the words existed, before the trim-mode words were the ones loaded) read both
+  trim-mode null steps alike (-4 mV each, the reset's kick and the offset), a mean trim-mode error
+  of +0.022 LSB against +0.013 LSB in normal mode, the two readouts within 0.026 LSB a transition
+  with the mean taken out, and words within one code of each other (31 to 32 from the trim mode,
+  31 to 33 from the normal mode). The raw DNL read 0.113 LSB in normal mode and 0.094 LSB in trim
+  mode, and the INL before trim 0.121 LSB.
 - In those two runs the normal-mode DNL read 0.106 and 0.096 LSB before trim and 0.097 and 0.144
   after, and INL 0.118 and 0.093 before and 0.105 and 0.174 after. The array without mismatch is
   already inside the words' 1/8-LSB step, so a word that leaves 32 at one level adds +-0.125 LSB
