@@ -329,8 +329,10 @@ blocks on the schematic, from the runs named in the README's table of results.
      - The model's comments on bank_ratio and q_trim and the crossed-cm reason did not follow
        the runs.
      - minor
-     - Comments and the pending reason corrected.
-     - Reading.
+     - Comments and the pending reason corrected. The crossed case at ff, high passives,
+       1.98 V, -40 C reads +24.8 mV with signoff's start-up file; the +4.2 mV came from a deck
+       run without ngbehavior=hsa.
+     - Reading; loop bench at the crossed case (design notes, Amplifier).
    * - F1
      - The routed output cells with one device a finger would add 5216 MOSFETs and push CI near
        its limit.

@@ -65,6 +65,21 @@ figure says that it is from the extracted array.
   -36 mV; ss with low passives, 1.62 V, 85 C: -52 mV; ff with high passives, 1.98 V, -40 C:
   +25 mV), the output common mode leaves the plan's 30 mV (operating points of the TIA-only
   scratch deck). Neither locked corners nor the crossings configuration include these cases.
+- The loop bench, run at those three cases with signoff's start-up file, reads -35.9, -51.8 and
+  +24.8 mV. The +4.2 mV once written for the third case came from a deck run without
+  `ngbehavior=hsa`, which reads +35 mV there. The cause is the folded sources M4 and M5. They
+  copy the diode MB4 at about 0.75 V but have only 0.29 to 0.45 V across them, set by MB8
+  against M6, so their ratio to MB1 runs from 11.9 to 13.2 against 14 over the corners, and the
+  cmfb's degenerated 0.2 mS turns that into the offset.
+- A mend was built and measured on the amplifier's own benches only: a reference at the sources'
+  own drain voltage (MB9, one finger of M4, under MB10, one finger of M6 on vcp, fed by MB11 at
+  half of MB1) drives M4 and M5, which go to 24 fingers to re-centre, with nodesets on the loop
+  deck's first-stage outputs and PMOS gates. At the locked corners, the crossings' corners and
+  the three crossed cases it reads -3.8 to +13.3 mV with every loop, cmfb, startup and settle
+  row met (settle 43.5 ns at ss, cmfb margin 49.6 deg at ss, -40 C with fast passives) and
+  3.965 mW at tt. M4 and M5 at L = 2 were tried first and read +3 to +95 mV. The mend is not in
+  the macro yet, because the cancel, trim, model_match and linearity benches have not been run
+  with it.
 
 ## Charge path
 
