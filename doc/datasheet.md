@@ -12,25 +12,24 @@ layout (capacitance only) and the other blocks on the schematic, from the runs l
 
 ## Results
 
-From the clean-clone CI run at commit 2fad7cf, on transistors with the capacitor array extracted
+From the clean-clone CI run at commit ba00669, on transistors with the capacitor array extracted
 and the other blocks on the schematic, except the model rows (the real-number model over 200
 mismatch draws at tt) and the logic rows (Icarus and the stock OpenROAD flow). The plate drivers
-on transistors and the thermometer's new order came after that run,
-and the README gives what a later run of them showed.
+run on transistors. The DNL after trim is read in normal mode with the trim-mode words loaded.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Tone-bin cancellation | >= 46 dB at tt, >= 40 dB | 63.8 dB | 58.6 dB | 59.3 dB |
-| Settling of a 128-LSB step to 0.1% | <= 45 ns | 33.4 ns | 43.1 ns | 26.7 ns |
-| Worst MSB-transition DNL after trim, three seeds at tt | <= 0.5 LSB | 0.130 LSB | | |
-| One MSB unit against 32 LSBs | <= 1% | +0.03% | +0.02% | +0.13% |
-| Model against transistors, gain and phase at the tone | <= 0.3%, <= 0.2 deg | 0.08%, 0.012 deg | 0.13%, 0.019 deg | 0.12%, 0.015 deg |
-| Model DNL and INL after trim, INL before trim | <= 0.5, 1, 1 LSB | 0.157, 0.104, 0.461 LSB | | |
+| Tone-bin cancellation | >= 46 dB at tt, >= 40 dB | 61.7 dB | 57.4 dB | 62.0 dB |
+| Settling of a 128-LSB step to 0.1% | <= 45 ns | 33.6 ns | 43.2 ns | 25.5 ns |
+| Worst MSB-transition DNL after trim, three seeds at tt | <= 0.5 LSB | 0.133 LSB | | |
+| One MSB unit against 32 LSBs | <= 1% | +0.03% | +0.02% | +0.15% |
+| Model against transistors, gain and phase at the tone | <= 0.3%, <= 0.2 deg | 0.08%, 0.015 deg | 0.12%, 0.019 deg | 0.08%, 0.014 deg |
+| Model DNL and INL after trim, INL before trim | <= 0.5, 1, 1 LSB | 0.154, 0.098, 0.194 LSB | | |
 | Amplifier DC gain and phase margin | >= 70 dB, >= 45 deg | 79.5 dB, 61.8 deg | 77.5 dB, 65.9 deg | 79.0 dB, 57.4 deg |
 | Common-mode loop phase margin | >= 45 deg | 57.7 deg | 60.2 deg | 55.4 deg |
 | Start-up after a 10 ns supply ramp | <= 10 us | 0.25 us | 0.25 us | 0.25 us |
-| Supply power | <= 6 mW | 3.94 mW | | |
-| Clock edge to charge, d | | 1.65 ns | 3.18 ns | 1.17 ns |
+| Supply power | <= 6 mW | 3.97 mW | | |
+| Clock edge to charge, d | | 1.59 ns | 3.05 ns | 1.12 ns |
 
 ## Curves
 

@@ -244,6 +244,14 @@ load.
   the first stage or the output's headroom is not separated.
 - The first cancel run after the change stopped with "unknown parameter k_step4": the model's
   image under build/ predated the model's change. `make build` rebuilds it.
+- Open: in the clean-clone CI run at ba00669, the first linearity run at ff since the plate
+  drivers and the alternating thermometer, step_model read 0.2175% at ff against 0.1% (0.026% at
+  tt, 0.006% at ss). Reworked from that run's waveforms, both 16-LSB steps (the bank's bit 4 up
+  from 512, and one unit against it down) read 0.217% above the fit, and the 32- to 128-LSB unit
+  steps fit within 0.02%. So at ff the bank's bit 4 delivers about 0.2% more into the macro,
+  against the units, than the block run's held-node charges and the fitted bank ratio allow. The
+  cause is not found yet. The wider fit over 16 to 512 LSB with a fourth-power term, taken out for
+  CI's time, had held ff to 0.060%, with each step weighted by its charge.
 
 ## Capacitor array layout
 
