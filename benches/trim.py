@@ -37,9 +37,10 @@ class Timeline:
     The normal-mode pass reads the untrimmed array as it runs, and the trim-mode pass after it
     reads the same transitions as production does, from the charge held on Cf. Each starts after
     two null steps at code 31, and the trim mode is entered from code 31 in normal mode, because
-    the step down from 992 with Rf out would leave its charge in the first null step. ngspice stops after them while both readouts' words are worked
-    out, and the normal-mode pass with the words loaded gives the row. The shell writes the words
-    one a period, each ahead of the level that uses it.
+    the step down from 992 with Rf out would leave its charge in the first null step. ngspice
+    stops after them while both readouts' words are worked out, and the normal-mode pass with the
+    words loaded gives the row. The shell writes the words one a period, each ahead of the level
+    that uses it.
     """
 
     def __init__(self):
