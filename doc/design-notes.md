@@ -135,6 +135,15 @@ figure says that it is from the extracted array.
 - The 84 plate lines had no wire estimate. Each refsw3 input now carries 10 fF, so a line that
   drives a P-side and an N-side cell carries 20 fF, about 200 um of routing.
 
+- Open: wire estimates for fbsw and lsbrst, the summing-node route (7 Ohm and 5 + 5 fF a side,
+  100 um of met4) and the reference straps (1.8 Ohm and 40 fF a reference, 5 um met4) were built
+  and run on their own benches, not yet in the macro. Every loop, settle, array and lsbrst row
+  held at tt, ss and ff (settle 43.48 ns at ss, ratio +0.046, +0.035 and +0.194%, about 0.028% a
+  fF on LSBN), and a trim at tt, seed 1, on the bench before its normal-mode pass read 0.118 LSB
+  against 0.112 LSB without them. cancel, model_match and linearity were not run with them, the
+  loop bench does not see the route, and the LSBN wire between lsbrst and the array has no
+  estimate yet.
+
 ## LSBN reset
 
 Everything in this section was built and merged, then taken out again at the end of the round:
