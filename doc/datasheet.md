@@ -91,7 +91,7 @@ The layout of the capacitor array is pictured under Layout of the capacitor arra
 | CODE[9:0] | in | digital, VDD | offset-binary code, 32 x level + lsb |
 | TRIM_WE, TRIM_ADDR[4:0], TRIM_DATA[5:0] | in | digital, VDD | trim-word write port, one word a clock; address k holds level k (1 to 31), address 0 is ignored |
 | TRIM_MODE | in | digital, VDD | trim mode, registered on the rising edge: Rf switched out, Cf reset while CLK is low |
-| INP, INN | inout | analog | TIA summing nodes, the mixer's differential output current |
+| INP, INN | inout | analog | TIA summing nodes, the mixer's differential output current; the mixer must carry no DC current into them |
 | OUTP, OUTN | out | analog | TIA outputs; current into INP lowers OUTP |
 | VREFP, VCM, VREFN | in | analog | references 1.25 V, 0.9 V and 0.55 V |
 | VPWR, VSS | supply | | VPWR from 1.62 to 1.98 V |
@@ -102,7 +102,7 @@ The layout of the capacitor array is pictured under Layout of the capacitor arra
 |---|---|---|---|---|
 | VDD | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -40 | 27 | 85 | C |
-| Mixer source impedance per side | | 5 k \|\| 0.5 p | | Ohm, F |
+| Mixer source impedance per side, to VCM | | 5 k \|\| 0.5 p | | Ohm, F |
 | Load per output, to ground | | | 2 | pF |
 | Load per output, to VCM | 20 | | | kOhm |
 | Reference source resistance | | | 20 | Ohm |
@@ -114,12 +114,14 @@ of the P side on VREFP and the rest on VREFN (the N side is the mirror image), a
 do the same for the LSB bank. The trim DAC gets word[k] at level k and 32 at level 0. Every plate
 launches from one register stage, and the charge reaches the summing node a delay d later.
 
-One LSB is C/32 x 0.7 V, about 1.4 fC per side. The TIA's Rf x Cf is 3 ns at tt, so each code
-step settles well within one clock period. The first stage compresses a large step slightly
-(about 0.1% at 128 LSB), and the model carries that as (1 - k n^2) with k measured at the corner.
-Every plate line leaves the controller through its own NAND and inverter, and the model takes one
-d for every plate. The lines cross 50% within 0.035, 0.092 and 0.055 ns of each other at tt, ss and
-ff (drivers bench).
+One LSB is C/32 x 0.7 V, about 1.4 fC per side. The replica's charge follows the die's MIM
+capacitance and the tone does not, so the codes must be scaled to the die's own capacitance. The
+production trim doesn't set that scale, and a relative scale error e leaves about e of the tone.
+The TIA's Rf x Cf is 3 ns at tt, so each code step settles well within one clock period. The first
+stage compresses a large step slightly (about 0.1% at 128 LSB), and the model carries that as
+(1 - k n^2) with k measured at the corner. Every plate line leaves the controller through its own
+NAND and inverter, and the model takes one d for every plate. The lines cross 50% within 0.035,
+0.092 and 0.055 ns of each other at tt, ss and ff (drivers bench).
 
 ## Park and reset
 
